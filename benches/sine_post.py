@@ -1,0 +1,56 @@
+"""SNDR and range of a sine bench"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from model import records, spectrum
+from model.spectrum import RecordError
+
+SAMPLES = 128
+
+
+def figures(table, vdd, signal_bin):
+    edges, codes = records.conversions(table, vdd)
+    if codes.size < SAMPLES:
+        raise RecordError(f"only {codes.size} ready pulses, the record needs {SAMPLES}")
+    edges, codes = edges[:SAMPLES], codes[:SAMPLES]
+    inputs = records.sampled_inputs(table, vdd, edges)
+    found = {"sndr_db": spectrum.sndr_db(codes, signal_bin, SAMPLES)}
+
+    # Fit code against input over the unclipped samples
+    inside = (codes > 0) & (codes < spectrum.CODES - 1)
+    if inside.sum() < SAMPLES // 2:
+        raise RecordError("too few unclipped samples to fit the gain")
+    slope = np.polyfit(inputs[inside], codes[inside], 1)[0]
+    if slope <= 0:
+        raise RecordError("the code falls as the input rises")
+    found["range_fraction"] = float(spectrum.CODES / slope / 1.6)
+    return found, codes
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bin", type=int, required=True)
+    parser.add_argument("--table", default="sine.txt")
+    parser.add_argument("--codes", default="codes.txt")
+    arguments = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    print(f"reading {os.path.join(folder, arguments.table)}", file=sys.stderr)
+    try:
+        table = records.read_table(os.path.join(folder, arguments.table), ["time", "clk", "ready", "sinp", "sinn"])
+        found, codes = figures(table, vdd, arguments.bin)
+    except RecordError as error:
+        print(f"error: {error}")
+        return 1
+    np.savetxt(os.path.join(folder, arguments.codes), codes, fmt="%d")
+    print(f"sndr_db = {found['sndr_db']:.3f}")
+    print(f"range_fraction = {found['range_fraction']:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

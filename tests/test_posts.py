@@ -1,0 +1,134 @@
+"""Convert and sine bench measurement tests"""
+
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from benches import convert_post, sine_post
+from model import records
+from model.spectrum import RecordError
+
+VDD = 1.2
+PERIOD = 8e-9
+STEP = 50e-12
+
+
+def synthetic_table(levels, codes, wake_periods=3, release=10e-9, code_changes_on="rise", inverted=False):
+    """A waveform table of a converter that gives the listed codes, one per period after wake-up."""
+    count = int((release + (wake_periods + len(levels) + 2) * PERIOD) / STEP)
+    time = np.arange(count) * STEP
+    phase = np.mod(time, PERIOD)
+    clk = np.where(phase < PERIOD / 2, VDD, 0.0)
+    pd = np.where(time < release, VDD, 0.0)
+    first_edge = np.ceil(release / PERIOD) * PERIOD + wake_periods * PERIOD
+    ready = np.zeros(count)
+    bits = np.zeros((8, count))
+    sinp = np.full(count, 0.6)
+    sinn = np.full(count, 0.6)
+    held = 0
+    for index, (level, code) in enumerate(zip(levels, codes)):
+        start = first_edge + index * PERIOD
+        rise, fall = start + 5.5e-9, start + PERIOD
+        active = (time >= rise) & (time < fall)
+        ready[active] = VDD
+        window = (time >= start - PERIOD / 2) & (time < start + PERIOD / 2)
+        sinp[window] = 0.6 + level / 2
+        sinn[window] = 0.6 - level / 2
+        change = rise if code_changes_on == "rise" else fall
+        after = time >= change
+        value = 255 - code if inverted else code
+        for bit in range(8):
+            bits[bit, after] = VDD * ((value >> bit) & 1)
+        held = value
+    table = {"time": time, "clk": clk, "pd": pd, "ready": ready, "sinp": sinp, "sinn": sinn}
+    table.update({f"code{bit}": bits[bit] for bit in range(8)})
+    return table
+
+
+LEVELS = [0.596875, -0.596875, 0.446875, -0.303125, 0.153125, 0.003125, -0.146875, 0.296875, -0.453125]
+
+
+def ideal(levels):
+    return [int(round(value)) for value in records.ideal_codes(levels)]
+
+
+def test_convert_known_answer():
+    codes = ideal(LEVELS)
+    codes[3] += 2
+    found, _, _ = convert_post.figures(synthetic_table(LEVELS, codes), VDD, len(LEVELS))
+    assert abs(found["code_error_lsb"] - 2.0) < 0.01
+    assert abs(found["wake_ns"] - (16 + 3 * 8 + 5.5 - 10)) < 0.1
+
+
+@pytest.mark.parametrize("offsets", [(+1, -3), (-3, +1)])
+def test_convert_worst_in_either_order(offsets):
+    codes = ideal(LEVELS)
+    codes[1] += offsets[0]
+    codes[6] += offsets[1]
+    found, _, _ = convert_post.figures(synthetic_table(LEVELS, codes), VDD, len(LEVELS))
+    assert abs(found["code_error_lsb"] - 3.0) < 0.01
+
+
+def test_convert_reads_code_at_ready_rise():
+    # A register that changed its code only at the falling edge would show the previous code
+    codes = ideal(LEVELS)
+    found, _, _ = convert_post.figures(synthetic_table(LEVELS, codes, code_changes_on="fall"), VDD, len(LEVELS))
+    assert found["code_error_lsb"] > 10
+
+
+def test_convert_catches_inverted_code():
+    found, _, _ = convert_post.figures(synthetic_table(LEVELS, ideal(LEVELS), inverted=True), VDD, len(LEVELS))
+    assert found["code_error_lsb"] > 100
+
+
+def test_convert_too_few_conversions_fails():
+    with pytest.raises(RecordError):
+        convert_post.figures(synthetic_table(LEVELS[:5], ideal(LEVELS[:5])), VDD, len(LEVELS))
+
+
+def test_sine_known_answer():
+    levels = [0.5 * np.sin(2 * np.pi * 9 * n / 128 + 0.3) for n in range(128)]
+    lsb = 1.6 * 0.995 / 256
+    codes = [int(np.clip(np.floor((value + 0.8 * 0.995) / lsb), 0, 255)) for value in levels]
+    found, _ = sine_post.figures(synthetic_table(levels, codes, wake_periods=1), VDD, 9)
+    assert abs(found["range_fraction"] - 0.995) < 0.005
+    assert 44 < found["sndr_db"] < 48
+
+
+def test_sine_inverted_fails():
+    levels = [0.5 * np.sin(2 * np.pi * 9 * n / 128) for n in range(128)]
+    with pytest.raises(RecordError):
+        sine_post.figures(synthetic_table(levels, ideal(levels), wake_periods=1, inverted=True), VDD, 9)
+
+
+def write_table(path, table, drop=None, garble=False):
+    names = [name for name in table if name != drop]
+    rows = np.column_stack([table[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for index, row in enumerate(rows):
+            text = " ".join(f"{value:.6e}" for value in row)
+            handle.write(("1.0e-9 garbage\n" if garble and index == 20 else text + "\n"))
+
+
+@pytest.mark.parametrize("case", ["missing", "no_ready", "garbled"])
+def test_convert_post_fails_on_bad_input(tmp_path, case):
+    table = synthetic_table(LEVELS, ideal(LEVELS))
+    path = tmp_path / "convert.txt"
+    if case != "missing":
+        write_table(path, table, drop="ready" if case == "no_ready" else None, garble=case == "garbled")
+    done = subprocess.run([sys.executable, "-m", "benches.convert_post"], env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": ""},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error:" in done.stdout
+
+
+def test_convert_post_prints_figures(tmp_path):
+    write_table(tmp_path / "convert.txt", synthetic_table(LEVELS, ideal(LEVELS)))
+    done = subprocess.run([sys.executable, "-m", "benches.convert_post"], env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": ""},
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "code_error_lsb = 0.0000" in done.stdout
+    assert "wake_ns = 35.500" in done.stdout

@@ -1,0 +1,77 @@
+Convert bench: wake-up, calibration and a DC staircase
+
+.include ../netlists/dogwood.spice
+.include sg13g2_stdcell.spice
+
+.param vdd=1.2
+.param speed=1
+.param period={16n - 8n*speed}
+.param release={2.75*period}
+.param first={49.5*period}
+.param stop={62*period}
+
+* Supplies, reference through 5 ohm and midpoint through 50 ohm
+vvdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vvref vref_source 0 0.8
+rvref vref_source vref 5
+vvmid vmid_source 0 0.4
+rvmid vmid_source vmid 50
+
+* Clock and power-down, 50 ps edges through kit buffers
+vclk clk_source 0 pulse(0 {vdd} {period/2} 50p 50p {period/2 - 50p} {period})
+xclk clk clk_source vdd_bench 0 sg13g2_buf_1
+vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)
+xpd pd pd_source vdd_bench 0 sg13g2_buf_1
+vspeed speed_source 0 {vdd*speed}
+xspeed speed_pin speed_source vdd_bench 0 sg13g2_buf_1
+
+* Staircase levels at code centres, the first held through wake-up, then one a period
+vinp sinp 0 pwl(0 0.8984375
++ {first + 1n} 0.8984375 {first + 1.2n} 0.3015625
++ {first + period + 1n} 0.3015625 {first + period + 1.2n} 0.8234375
++ {first + 2*period + 1n} 0.8234375 {first + 2*period + 1.2n} 0.4484375
++ {first + 3*period + 1n} 0.4484375 {first + 3*period + 1.2n} 0.6765625
++ {first + 4*period + 1n} 0.6765625 {first + 4*period + 1.2n} 0.6015625
++ {first + 5*period + 1n} 0.6015625 {first + 5*period + 1.2n} 0.5265625
++ {first + 6*period + 1n} 0.5265625 {first + 6*period + 1.2n} 0.7484375
++ {first + 7*period + 1n} 0.7484375 {first + 7*period + 1.2n} 0.3734375)
+vinn sinn 0 pwl(0 0.3015625
++ {first + 1n} 0.3015625 {first + 1.2n} 0.8984375
++ {first + period + 1n} 0.8984375 {first + period + 1.2n} 0.3765625
++ {first + 2*period + 1n} 0.3765625 {first + 2*period + 1.2n} 0.7515625
++ {first + 3*period + 1n} 0.7515625 {first + 3*period + 1.2n} 0.5234375
++ {first + 4*period + 1n} 0.5234375 {first + 4*period + 1.2n} 0.5984375
++ {first + 5*period + 1n} 0.5984375 {first + 5*period + 1.2n} 0.6734375
++ {first + 6*period + 1n} 0.6734375 {first + 6*period + 1.2n} 0.4515625
++ {first + 7*period + 1n} 0.4515625 {first + 7*period + 1.2n} 0.8265625)
+rinp sinp vinp 50
+rinn sinn vinn 50
+
+* Converter, every output loaded with 10 fF
+xdut vdd 0 vinp vinn vref vmid clk speed_pin pd code7 code6 code5 code4 code3 code2 code1 code0 ready cal_done dogwood
+cready ready 0 10f
+ccal cal_done 0 10f
+c7 code7 0 10f
+c6 code6 0 10f
+c5 code5 0 10f
+c4 code4 0 10f
+c3 code3 0 10f
+c2 code2 0 10f
+c1 code1 0 10f
+c0 code0 0 10f
+
+.option method=gear reltol=1e-4
+.save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+.tran 20p {stop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata convert.txt pd clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0
+.endc
+
+.end

@@ -1,0 +1,68 @@
+* Sine bench body
+
+.include ../netlists/dogwood.spice
+.include sg13g2_stdcell.spice
+
+.param vdd=1.2
+.param period=8n
+.param release={2.75*period}
+.param record={49.5*period}
+.param stop={180*period}
+.param frequency={bin/(128*period)}
+
+* Estimated comparator and sampling noise, 0.5 mV rms differential, split over the two sides
+.param noise_diff=0.5m
+
+* Supplies, reference through 5 ohm and midpoint through 50 ohm
+vvdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vvref vref_source 0 0.8
+rvref vref_source vref 5
+vvmid vmid_source 0 0.4
+rvmid vmid_source vmid 50
+
+* Clock and power-down, 50 ps edges through kit buffers
+vclk clk_source 0 pulse(0 {vdd} {period/2} 50p 50p {period/2 - 50p} {period})
+xclk clk clk_source vdd_bench 0 sg13g2_buf_1
+vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)
+xpd pd pd_source vdd_bench 0 sg13g2_buf_1
+xspeed speed_pin vdd_bench vdd_bench 0 sg13g2_buf_1
+
+* Full-scale sine with seeded noise, running through wake-up
+vsinp sinp_clean 0 sin(0.6 0.4 {frequency})
+vsinn sinn_clean 0 sin(0.6 -0.4 {frequency})
+vnoisep sinp sinp_clean trrandom(2 1n 0 {noise_diff/sqrt(2)} 0)
+vnoisen sinn sinn_clean trrandom(2 1n 0 {noise_diff/sqrt(2)} 0)
+rinp sinp vinp 50
+rinn sinn vinn 50
+
+* Converter, every output loaded with 10 fF
+xdut vdd 0 vinp vinn vref vmid clk speed_pin pd code7 code6 code5 code4 code3 code2 code1 code0 ready cal_done dogwood
+cready ready 0 10f
+ccal cal_done 0 10f
+c7 code7 0 10f
+c6 code6 0 10f
+c5 code5 0 10f
+c4 code4 0 10f
+c3 code3 0 10f
+c2 code2 0 10f
+c1 code1 0 10f
+c0 code0 0 10f
+
+* Power from supply and references over the 128-sample record
+bpower power 0 v=-(v(vdd)*i(vvdd) + v(vref_source)*i(vvref) + v(vmid_source)*i(vvmid))
+.meas tran power_w avg v(power) from={record} to={record + 128*period}
+
+.option method=gear reltol=1e-4
+.save v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(power)
+.tran 20p {stop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sine.txt clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0
+let power_mw = power_w*1000
+print power_mw
+.endc

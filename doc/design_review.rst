@@ -1,0 +1,59 @@
+Design review
+=============
+
+The converter plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete case, the plan was changed, and no requirement was eased. The last column names the bench or run in this project that covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The gain formula took the range as the array's share of the top-plate capacitance, and a 60 ohm bootstrap switch puts 10 to 19 fF on the plate. A full-scale sine would clip to about 44 dB at ff_hot. The weights 64 to 1 sum to 127 units where merged-capacitor switching needs 128.
+     - serious
+     - No dummy unit. The top-plate parasitic Cp stands in for the 128th unit and is held between 0.6 and 1.3 units at every corner, so the range stays within 0.998 to 1.003 of 1.6 V.
+     - sine_low prints ``range_fraction`` at every corner (row ``range``), and sndr_low runs at the cap corners.
+   * - DR2
+     - At ss_cold the input pair has about half its ss_hot overdrive, so the eighth decision slips past the 5.6 ns timeout, which does not slow with it. Most codes would lose their LSB and tracking would shrink below 2 ns.
+     - serious
+     - The timing table holds at both ss corners. Decision within 300 ps at 1 mV and each later bit within 600 ps at both. Conversion at most 0.9 of the timeout at every corner.
+     - convert and sine_low at ss_cold and ss_hot, and the sequencer timing bench.
+   * - DR3
+     - A trim step of 0.8 mV reaches only 24.8 mV, and the step shrinks by 15 to 35 % at ss_cold, so the trim span fails there. A binary search ends up to one full step from zero, not half a step.
+     - serious
+     - Step about 1.1 mV at tt, at least 0.85 mV where the trim is weakest and at most 1.8 mV where it is strongest. Residual budgeted as one step plus noise, at most 1.9 mV.
+     - trim at all four corners, offset_trimmed.
+   * - DR4
+     - In calibration the short had about 0.2 ns to pull 0.8 V of sampled difference to 0.2 mV. With a live input each vote would follow the input, the trim would run to a rail and the converter would fail, while the offset bench without a sampler would still pass. The short and the sampling switches also overlapped for about 0.1 ns.
+     - serious
+     - The short is bootstrapped and break-before-make against the sampling switches, and the first comparison in calibration waits about 2 ns. Every converter bench runs its input through wake-up, and convert starts at 3/4 of full scale.
+     - convert (wake and code error at both speeds), sine_low.
+   * - DR5
+     - ready followed the cal_done level, so the last calibration conversion (plates shorted, code near 0 or 255) would raise ready with an error of 31 to 224 LSB, and the search would read the previous conversion's MSB on a shared strobe edge.
+     - serious
+     - ready is enabled by cal_done as sampled at the conversion's own sampling edge, strobe rises after the register has settled, and the search ignores the first strobe after reset.
+     - convert (its code error includes the first ready after cal_done).
+   * - DR6
+     - The CPU budget assumed half the measured time-point density. A 600-transistor converter would need over 40 minutes for a sine run and about 105 minutes of CI on 8 cores.
+     - serious
+     - At most 450 transistors, converter benches allowed 60 minutes, offset samples cut to 10 a corner. The 30-minute CI aim is not met and is stated as such.
+     - The duration that .ci/run prints.
+   * - DR7
+     - Tracking settling left out the vmid bottom-plate switches and the wcs cap corner, giving 2.5 ns for a full-scale step against a 2.0 ns window.
+     - moderate
+     - Array of about 2.0 pF a side (2.2 pF at wcs) and vmid switches of about 10 ohm, for a 265 ps time constant and 1.8 ns to a quarter LSB.
+     - sine_high at ss_cold.
+   * - DR8
+     - At ff_hot the boosted gate reaches about 2.2 V while the plate still holds 0.2 V, so the switch oxide sees about 2.0 V, above the 1.65 V rating. No row would fail, because the models show no wear.
+     - moderate
+     - Peak voltage across every bootstrap device at most 1.65 V at ff_hot, held by the stress bench as a project row.
+     - stress at ff_hot (row ``stress``).
+   * - DR9
+     - The standby budget took the search logic's leakage from the fast Liberty view, which is characterised at -40 C, and assumed every off DAC switch sits at a small drain voltage.
+     - minor
+     - The largest leakage of the kit's Liberty views is added, and DAC switch leakage between 0.4 and 0.8 V is budgeted.
+     - standby at ff_hot.

@@ -61,5 +61,13 @@ let settle = max(settle_p, settle_n)
 echo msb_settle_p_ps = $&settle_p
 echo msb_settle_n_ps = $&settle_n
 echo msb_settle_ps = $&settle
+
+* Settle of the difference to 1.6 mV, which is what the comparator sees
+let diff = v(topp) - v(topn)
+meas tran diff_end find diff at=12n
+let err_d = abs(diff - diff_end)
+meas tran t_d when err_d=1.6m cross=last
+let settle_d = (t_d - t_edge)*1e12
+echo msb_settle_diff_ps = $&settle_d
 .endc
 .end

@@ -146,89 +146,99 @@ Xc6_63 top b6 cap_cmim w=3.2u l=3.2u
 Xw1 top vss cparasitic c=1.5f
 
 * Weight 64 drivers
-* d6 and u6 each see one small inverter (about 8 fF) because the bit cells are weak.
-Xd6n dn6 d6 vss vss sg13_lv_nmos w=2u l=0.13u
-Xd6p dn6 d6 vdd vdd sg13_lv_pmos w=3u l=0.13u
-Xe6n dp6 dn6 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the 12 um vss switch
-Xe6p dp6 dn6 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xu6n ua6 u6 vss vss sg13_lv_nmos w=1.5u l=0.13u
-Xu6p ua6 u6 vdd vdd sg13_lv_pmos w=3u l=0.13u
-Xv6n ub6 ua6 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-Xv6p ub6 ua6 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xw6n un6 ub6 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ third stage for about 170 fF of switch gates
-Xw6p un6 ub6 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
+* Every stage is skewed toward the edge that starts a step, so the reset edges are
+* slower. The pair gate falls before the vss switch turns on, which avoids a crowbar
+* from vmid to vss.
+Xd6n dn6 d6 vss vss sg13_lv_nmos w=4u l=0.13u $ d6 sees about 10 fF
+Xd6p dn6 d6 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xe6n dp6 dn6 vss vss sg13_lv_nmos w=1u l=0.13u
+Xe6p dp6 dn6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ drives the 32 um vss switch
+Xu6n ua6 u6 vss vss sg13_lv_nmos w=4u l=0.13u
+Xu6p ua6 u6 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xv6n ub6 ua6 vss vss sg13_lv_nmos w=1u l=0.13u
+Xv6p ub6 ua6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+Xw6n un6 ub6 vss vss sg13_lv_nmos w=48u l=0.13u ng=8 $ about 0.6 pF of switch gates
+Xw6p un6 ub6 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * Weight 64 switches
-Xs6g b6 dp6 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ about 65 ohm at ss for the MSB step
-Xs6r b6 un6 vref vref sg13_lv_pmos w=64u l=0.13u ng=16 $ only 0.8 V of drive, so 5x the NMOS width
-Xs6m b6 dn6 m6 vss sg13_lv_nmos w=48u l=0.2u ng=12 $ L=0.2 has the lowest on-resistance at a 0.4 V source
-Xs6q m6 un6 vmid vss sg13_lv_nmos w=48u l=0.2u ng=12
+Xs6g b6 dp6 vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ about 25 ohm at ss_hot
+Xs6r b6 un6 vref vref sg13_lv_pmos w=192u l=0.13u ng=32 $ about 27 ohm at ss_hot with 0.8 V of drive
+Xs6m b6 dn6 m6 vss sg13_lv_nmos w=40u l=0.2u ng=10 $ used only while tracking, kept small for the driver and injection
+Xs6q m6 un6 vmid vss sg13_lv_nmos w=40u l=0.2u ng=10
+
+* Injection cancellation on vmid
+* The MSB pair dumps about 40 fF x 1.2 V of channel and overlap charge on vmid when it
+* opens. Each cap takes the opposite edge of the same step, dp6 for a d step and ub6
+* for a u step, so vmid is not left to recover through its 50 ohm source.
+Xk6d vmid dp6 cap_cmim w=3u l=3u
+Xk6u vmid ub6 cap_cmim w=3u l=3u
 
 * Weight 32
-Xd5n dn5 d5 vss vss sg13_lv_nmos w=1u l=0.13u
-Xd5p dn5 d5 vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xu5n un5 u5 vss vss sg13_lv_nmos w=1.5u l=0.13u
-Xu5p un5 u5 vdd vdd sg13_lv_pmos w=3u l=0.13u
+* Pairs of the lower weights are 3 um per unit, because the plates they hold are kicked
+* by every larger step and recover through them.
+Xd5n dn5 d5 vss vss sg13_lv_nmos w=2u l=0.13u
+Xd5p dn5 d5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xu5n un5 u5 vss vss sg13_lv_nmos w=3u l=0.13u
+Xu5p un5 u5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 Xs5g b5 d5 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ gated by d5 directly to save a stage
 Xs5r b5 un5 vref vref sg13_lv_pmos w=32u l=0.13u ng=8
-Xs5m b5 dn5 m5 vss sg13_lv_nmos w=32u l=0.2u ng=8
-Xs5q m5 un5 vmid vss sg13_lv_nmos w=32u l=0.2u ng=8
+Xs5m b5 dn5 m5 vss sg13_lv_nmos w=96u l=0.2u ng=24 $ L=0.2 has the lowest on-resistance at a 0.4 V source
+Xs5q m5 un5 vmid vss sg13_lv_nmos w=96u l=0.2u ng=24
 
 * Weight 16
-Xd4n dn4 d4 vss vss sg13_lv_nmos w=0.6u l=0.13u
-Xd4p dn4 d4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-Xu4n un4 u4 vss vss sg13_lv_nmos w=1u l=0.13u
-Xu4p un4 u4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xd4n dn4 d4 vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xd4p dn4 d4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+Xu4n un4 u4 vss vss sg13_lv_nmos w=2u l=0.13u
+Xu4p un4 u4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xs4g b4 d4 vss vss sg13_lv_nmos w=2u l=0.13u
 Xs4r b4 un4 vref vref sg13_lv_pmos w=16u l=0.13u ng=4
-Xs4m b4 dn4 m4 vss sg13_lv_nmos w=16u l=0.2u ng=4
-Xs4q m4 un4 vmid vss sg13_lv_nmos w=16u l=0.2u ng=4
+Xs4m b4 dn4 m4 vss sg13_lv_nmos w=48u l=0.2u ng=12
+Xs4q m4 un4 vmid vss sg13_lv_nmos w=48u l=0.2u ng=12
 
 * Weight 8
-Xd3n dn3 d3 vss vss sg13_lv_nmos w=0.4u l=0.13u
-Xd3p dn3 d3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-Xu3n un3 u3 vss vss sg13_lv_nmos w=0.6u l=0.13u
-Xu3p un3 u3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+Xd3n dn3 d3 vss vss sg13_lv_nmos w=0.8u l=0.13u
+Xd3p dn3 d3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+Xu3n un3 u3 vss vss sg13_lv_nmos w=1u l=0.13u
+Xu3p un3 u3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 Xs3g b3 d3 vss vss sg13_lv_nmos w=1u l=0.13u
 Xs3r b3 un3 vref vref sg13_lv_pmos w=8u l=0.13u ng=2
-Xs3m b3 dn3 m3 vss sg13_lv_nmos w=8u l=0.2u ng=2
-Xs3q m3 un3 vmid vss sg13_lv_nmos w=8u l=0.2u ng=2
+Xs3m b3 dn3 m3 vss sg13_lv_nmos w=24u l=0.2u ng=6
+Xs3q m3 un3 vmid vss sg13_lv_nmos w=24u l=0.2u ng=6
 
 * Weight 4
-Xd2n dn2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xd2p dn2 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xu2n un2 u2 vss vss sg13_lv_nmos w=0.4u l=0.13u
-Xu2p un2 u2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+Xd2n dn2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xd2p dn2 d2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+Xu2n un2 u2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+Xu2p un2 u2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 Xs2g b2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xs2r b2 un2 vref vref sg13_lv_pmos w=4u l=0.13u
-Xs2m b2 dn2 m2 vss sg13_lv_nmos w=4u l=0.2u
-Xs2q m2 un2 vmid vss sg13_lv_nmos w=4u l=0.2u
+Xs2m b2 dn2 m2 vss sg13_lv_nmos w=12u l=0.2u ng=3
+Xs2q m2 un2 vmid vss sg13_lv_nmos w=12u l=0.2u ng=3
 
 * Weight 2
 Xd1n dn1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xd1p dn1 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xu1n un1 u1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xu1p un1 u1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xd1p dn1 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+Xu1n un1 u1 vss vss sg13_lv_nmos w=0.4u l=0.13u
+Xu1p un1 u1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 Xs1g b1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xs1r b1 un1 vref vref sg13_lv_pmos w=2u l=0.13u
-Xs1m b1 dn1 m1 vss sg13_lv_nmos w=2u l=0.2u
-Xs1q m1 un1 vmid vss sg13_lv_nmos w=2u l=0.2u
+Xs1m b1 dn1 m1 vss sg13_lv_nmos w=6u l=0.2u ng=2
+Xs1q m1 un1 vmid vss sg13_lv_nmos w=6u l=0.2u ng=2
 
 * Weight 1
 Xd0n dn0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xd0p dn0 d0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xd0p dn0 d0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 Xu0n un0 u0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xu0p un0 u0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+Xu0p un0 u0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 Xs0g b0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xs0r b0 un0 vref vref sg13_lv_pmos w=1u l=0.13u
-Xs0m b0 dn0 m0 vss sg13_lv_nmos w=1u l=0.2u
-Xs0q m0 un0 vmid vss sg13_lv_nmos w=1u l=0.2u
+Xs0m b0 dn0 m0 vss sg13_lv_nmos w=3u l=0.2u
+Xs0q m0 un0 vmid vss sg13_lv_nmos w=3u l=0.2u
 
 * Reference decoupling, half of the channel's own
+* Kept at 2 pF on each. Behind the 5 ohm and 50 ohm sources a larger cap only turns
+* the dip into a slower tail (50 ohm x 8 pF is 0.4 ns).
 Xdr1 vref vss cap_cmim w=36.5u l=36.5u
-Xdr2 vref vss cap_cmim w=36.5u l=36.5u
-Xdr3 vref vss cap_cmim w=36.5u l=36.5u
-Xdr4 vref vss cap_cmim w=36.5u l=36.5u
 Xdm1 vmid vss cap_cmim w=36.5u l=36.5u
 
 .ends cdac

@@ -2,12 +2,18 @@
 
 ## What failed
 
-With vmid switch pairs of 0.5 um per unit weight, the MSB step took 768 ps at tt against 250 ps. Doubling the pairs for weights 32 to 1 brought it to 577 ps at tt, and it is 983 ps at ss_hot.
+With vmid switch pairs of 0.5 um per unit weight, the MSB step took 768 ps at tt against 250 ps. Doubling the pairs for weights 32 to 1 brought it to 577 ps at tt, and it was 983 ps at ss_hot.
 
 ## Cause
 
-When the MSB bottom plate moves, the top plate steps by about 0.2 V. The other bottom plates sit at vmid and couple to the top plate, so they are kicked by up to 0.13 V. The series vmid switches have only vdd - 0.4 V of gate drive (0.68 V at ss), about 3.4 kohm um each at ss_cold, so the kicked plates recover with a time constant of 150 to 200 ps. The three-stage MSB drivers add about 200 ps at ss_hot before the step starts.
+When the MSB bottom plate moves, the top plate steps by about 0.2 V. The other bottom plates sit at vmid and are kicked by the top-plate step. The MSB switch and the vmid pairs of the kicked plates are in series through the floating top plate, so the step settles with (R_msb + R_vmid) x about 0.5 pF. The series vmid pairs have only vdd - 0.4 V of gate drive, about 3.2 kohm um each at ss_hot. The MSB drivers added 100 to 150 ps, mostly in the first d6 stage, which drove the 48 um pair gate.
+
+Skewing the drivers alone made the step slower at tt (660 ps), because the faster edges injected more charge into vmid.
+
+## Fix
+
+The vmid pairs of weights 32 to 1 are 3 um per unit, the MSB vss switch is 32 um, its vref switch 192 um, and the MSB pair is cut to 40 um. The drivers are skewed toward the step edge. The step takes 304 ps at tt and 638 ps at ss_hot per side (cdac_settle). With the first-cut pairs (1 um per unit) it takes 397 ps at tt, and with the first-cut MSB switches 495 ps.
 
 ## Status
 
-Not fixed. A single vmid NMOS per weight, gated by a NOR of d_k and u_k, halves the path for the same width but costs transistors. A gate drive above vdd for the vmid switches, or complementary inputs from the bit cells, would remove a driver stage.
+ss_hot is still above 250 ps per side. The difference of the plates settles in 266 ps at ss_hot, and the remaining per-side error is the vmid node recovering through 50 ohm.

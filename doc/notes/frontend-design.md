@@ -41,10 +41,10 @@ Each figure comes from the schematic, run by hand with the corner's model librar
 | short_settle | short_settle_ps | tt | 2361 | |
 | short_settle | short_settle_ps | ss_cold | 5327 | 1800 |
 | stress | peak_v | ff_hot | 1.558 | 1.65 |
+| stress | peak_gate_bulk_v | ff_hot | 2.023 | |
 | bootstrap_powerdown | pd_vsw_v | ff_hot | 0.049 | |
 | bootstrap_powerdown | pd_xg_v | ff_hot | 0.006 | |
 | bootstrap_powerdown | pd_short_cbot_v | ff_hot | 0.000 | |
-| stress | peak_gate_bulk_v | ff_hot | 2.023 | |
 
 `msb_settle_ps` is the slower side, to 0.8 mV. `msb_settle_diff_ps` is the difference of the two top plates, to 1.6 mV, and is given for information. The two differ because the vmid node recovers slowly through its 50 ohm source, and that error is common to both plates.
 

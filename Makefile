@@ -32,7 +32,7 @@ signoff: cosim
 # Convert a full-scale sine at typical and plot its spectrum
 spectrum: cosim
 	signoff sim signoff/dogwood.toml sine_low --corner tt
-	$(PYTHON) -m benches.plot_spectrum build/signoff/dogwood.sim.sine_low/spec/sine_low/tt/codes.txt doc/plots/spectrum_tt.png
+	$(PYTHON) -m benches.plot_spectrum build/signoff/dogwood.sim.sine_low/spec/sine_low/tt/codes.txt 9 doc/plots/spectrum_tt.png
 
 clean:
 	rm -rf build

@@ -45,8 +45,12 @@ bdrawn drawn 0 v=abs(i(vvdd)) + abs(i(vvref)) + abs(i(vvmid))
 .meas tran vref_a avg i(vvref) from={25*period} to={40*period}
 .meas tran vmid_a avg i(vvmid) from={25*period} to={40*period}
 
+* Both top plates must sit at a driven level, not drift
+.meas tran plate_p_v max v(xdut.topp) from={25*period} to={40*period}
+.meas tran plate_n_v max v(xdut.topn) from={25*period} to={40*period}
+
 .option method=gear reltol=1e-4
-.save v(drawn) i(vvdd) i(vvref) i(vvmid)
+.save v(drawn) i(vvdd) i(vvref) i(vvmid) v(xdut.topp) v(xdut.topn)
 .tran 20p {40*period}
 
 .control

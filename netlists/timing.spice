@@ -40,7 +40,8 @@ Xrst rst rst_b vdd vss sg13g2_inv_1
 
 * short the plates in calibration, between trk falling and the end
 Xcal_b cal_b cal pd vdd vss sg13g2_nor2_1
-Xsh sh cal_b trk fin_d vdd vss sg13g2_nor3_1
+* Hold the short open in power-down, where the search keeps cal high
+Xsh sh cal_b trk fin_d pd vdd vss sg13g2_nor4_1
 
 * hold the first comparison for the calibration delay
 Xcal_r conv tc vss rhigh w=0.5e-6 l=10e-6 m=1 b=0 $ about 25 kohm

@@ -1,0 +1,83 @@
+* StrongARM comparator with offset trim
+.subckt comparator inp inn clkc outp outn t5 t4 t3 t2 t1 t0 vdd vss
+
+* clocked tail and input pair
+xtail tail clkc vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ triode switch, drops about 40 mV at tt
+xinp dp inp tail vss sg13_lv_nmos w=8u l=0.3u ng=4 $ L=0.3 for low Vth at 0.6 V, W*L for 3.6 mV pair sigma
+xinn dn inn tail vss sg13_lv_nmos w=8u l=0.3u ng=4 $ matched to xinp
+
+* cross-coupled latch
+xlnp lp ln dp vss sg13_lv_nmos w=2u l=0.2u ng=1 $ L=0.2 lowers Vth for regeneration at 1.08 V
+xlnn ln lp dn vss sg13_lv_nmos w=2u l=0.2u ng=1 $ matched to xlnp
+xlpp lp ln vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ short L gives the best gm/C near threshold
+xlpn ln lp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ matched to xlpp
+
+* reset
+xrlp lp clkc vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ with the equalizers, resets in 0.25 ns at ss
+xrln ln clkc vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xrdp dp clkc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ restores the 40 fF integration node
+xrdn dn clkc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xelp lp clkc ln vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ equalizer, clears the last decision's imbalance
+xedp dp clkc dn vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ equalizer
+
+* output inverters
+* The switching point is kept below the latch's metastable level (0.48 V at ss_hot, 0.61 V at
+* ff_hot), so a metastable latch leaves both outputs low.
+xonp outp lp vss vss sg13_lv_nmos w=2u l=0.2u ng=1 $ low-Vth pull-down sets the low switching point
+xopp outp lp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak pull-up, drives 20 fF once the latch has resolved
+xonn outn ln vss vss sg13_lv_nmos w=2u l=0.2u ng=1
+xopn outn ln vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* trim drivers
+* Every trim capacitor sees about the same driver resistance times capacitance (a few ps), so the
+* bits keep their binary ratio at every corner. Bits 2 to 0 drive their inn-side capacitors
+* straight from the input pin, whose kit buffer (sg13g2_buf_1) matches the 0.74u/1.12u inverter.
+xi5n t5b t5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the 17 fF of bit 5
+xi5p t5b t5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xj5n t5d t5b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xj5p t5d t5b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xi4n t4b t4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xi4p t4b t4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xj4n t4d t4b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xj4p t4d t4b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi3n t3b t3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi3p t3b t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xj3n t3d t3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xj3p t3d t3b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xi2n t2b t2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ matches the kit buffer on t2
+xi2p t2b t2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xi1n t1b t1 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ matches the kit buffer on t1
+xi1p t1b t1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xi0n t0b t0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ matches the kit buffer on t0
+xi0p t0b t0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+
+* trim capacitors
+* Each bit k is a MOS capacitor of 2^k fingers (0.15u x 0.2u) on each integration node. A set bit
+* pulls the inp-side source/drain low (inverted, large) and the inn-side high (off, small), so
+* the trip point rises with the code. L=0.2 keeps the channel inverted to the end of integration at ss_cold.
+xc5p t5b dp t5b vss sg13_lv_nmos w=4.8u l=0.2u ng=32
+xc5n t5d dn t5d vss sg13_lv_nmos w=4.8u l=0.2u ng=32
+xc4p t4b dp t4b vss sg13_lv_nmos w=2.4u l=0.2u ng=16
+xc4n t4d dn t4d vss sg13_lv_nmos w=2.4u l=0.2u ng=16
+xc3p t3b dp t3b vss sg13_lv_nmos w=1.2u l=0.2u ng=8
+xc3n t3d dn t3d vss sg13_lv_nmos w=1.2u l=0.2u ng=8
+xc2p t2b dp t2b vss sg13_lv_nmos w=0.6u l=0.2u ng=4
+xc2n t2 dn t2 vss sg13_lv_nmos w=0.6u l=0.2u ng=4
+xc1p t1b dp t1b vss sg13_lv_nmos w=0.3u l=0.2u ng=2
+xc1n t1 dn t1 vss sg13_lv_nmos w=0.3u l=0.2u ng=2
+xc0p t0b dp t0b vss sg13_lv_nmos w=0.15u l=0.2u ng=1
+xc0n t0 dn t0 vss sg13_lv_nmos w=0.15u l=0.2u ng=1
+
+* load capacitors
+* Minimum-L MOS capacitors, always on, set the trim step. Their Vth is higher than the trim
+* capacitors', so they lose more capacitance at ss_cold and narrow the step's spread over corners.
+xbkp vss dp vss vss sg13_lv_nmos w=6.3u l=0.13u ng=42
+xbkn vss dn vss vss sg13_lv_nmos w=6.3u l=0.13u ng=42
+
+* wire loads
+xwdp dp vss cparasitic c=1f
+xwdn dn vss cparasitic c=1f
+xwlp lp vss cparasitic c=1f
+xwln ln vss cparasitic c=1f
+
+.ends comparator

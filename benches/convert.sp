@@ -61,7 +61,7 @@ c2 code2 0 10f
 c1 code1 0 10f
 c0 code0 0 10f
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .tran 20p {stop}

@@ -53,7 +53,7 @@ c0 code0 0 10f
 bpower power 0 v=-(v(vdd)*i(vvdd) + v(vref_source)*i(vvref) + v(vmid_source)*i(vvmid))
 .meas tran power_w avg v(power) from={record} to={record + 128*period}
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(power)
 .tran 20p {stop}
 

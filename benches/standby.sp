@@ -49,7 +49,7 @@ bdrawn drawn 0 v=abs(i(vvdd)) + abs(i(vvref)) + abs(i(vvmid))
 .meas tran plate_p_v max v(xdut.topp) from={25*period} to={40*period}
 .meas tran plate_n_v max v(xdut.topn) from={25*period} to={40*period}
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(drawn) i(vvdd) i(vvref) i(vvmid) v(xdut.topp) v(xdut.topn)
 .tran 20p {40*period}
 

@@ -3,8 +3,8 @@
 .subckt bitcell outp outn foot rst_b bp bn xp xn vdd vss
 
 * precharge during reset
-Xpre_p xp rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.4u $ long L for low leakage, the precharge has the whole tracking phase
-Xpre_n xn rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.4u
+Xpre_p xp rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ resets the cell within about 100 ps, so the DAC is back at vmid early in tracking
+Xpre_n xn rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * keep the undecided side high
 Xkeep_p xp bp vdd vdd sg13_lv_pmos w=0.15u l=1u $ weak, loses quickly to the capture stack

@@ -150,15 +150,15 @@ Xw1 top vss cparasitic c=1.5f
 * slower. The pair gate falls before the vss switch turns on, which avoids a crowbar
 * from vmid to vss.
 Xd6n dn6 d6 vss vss sg13_lv_nmos w=4u l=0.13u $ d6 sees about 10 fF
-Xd6p dn6 d6 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xe6n dp6 dn6 vss vss sg13_lv_nmos w=1u l=0.13u
+Xd6p dn6 d6 vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xe6n dp6 dn6 vss vss sg13_lv_nmos w=4u l=0.13u
 Xe6p dp6 dn6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ drives the 32 um vss switch
 Xu6n ua6 u6 vss vss sg13_lv_nmos w=4u l=0.13u
-Xu6p ua6 u6 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xv6n ub6 ua6 vss vss sg13_lv_nmos w=1u l=0.13u
+Xu6p ua6 u6 vdd vdd sg13_lv_pmos w=3u l=0.13u
+Xv6n ub6 ua6 vss vss sg13_lv_nmos w=4u l=0.13u
 Xv6p ub6 ua6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 Xw6n un6 ub6 vss vss sg13_lv_nmos w=48u l=0.13u ng=8 $ about 0.6 pF of switch gates
-Xw6p un6 ub6 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xw6p un6 ub6 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
 
 * Weight 64 switches
 Xs6g b6 dp6 vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ about 25 ohm at ss_hot
@@ -176,32 +176,32 @@ Xk6u vmid ub6 cap_cmim w=3u l=3u
 * Weight 32
 * Pairs of the lower weights are 3 um per unit, because the plates they hold are kicked
 * by every larger step and recover through them.
-Xd5n dn5 d5 vss vss sg13_lv_nmos w=2u l=0.13u
-Xd5p dn5 d5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xu5n un5 u5 vss vss sg13_lv_nmos w=3u l=0.13u
-Xu5p un5 u5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-Xs5g b5 d5 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 $ gated by d5 directly to save a stage
-Xs5r b5 un5 vref vref sg13_lv_pmos w=32u l=0.13u ng=8
+Xd5n dn5 d5 vss vss sg13_lv_nmos w=3u l=0.13u
+Xd5p dn5 d5 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xu5n un5 u5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+Xu5p un5 u5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xs5g b5 d5 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+Xs5r b5 un5 vref vref sg13_lv_pmos w=64u l=0.13u ng=16
 Xs5m b5 dn5 m5 vss sg13_lv_nmos w=96u l=0.2u ng=24 $ L=0.2 has the lowest on-resistance at a 0.4 V source
 Xs5q m5 un5 vmid vss sg13_lv_nmos w=96u l=0.2u ng=24
 
 * Weight 16
 Xd4n dn4 d4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-Xd4p dn4 d4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+Xd4p dn4 d4 vdd vdd sg13_lv_pmos w=3u l=0.13u
 Xu4n un4 u4 vss vss sg13_lv_nmos w=2u l=0.13u
-Xu4p un4 u4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xs4g b4 d4 vss vss sg13_lv_nmos w=2u l=0.13u
-Xs4r b4 un4 vref vref sg13_lv_pmos w=16u l=0.13u ng=4
+Xu4p un4 u4 vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xs4g b4 d4 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+Xs4r b4 un4 vref vref sg13_lv_pmos w=32u l=0.13u ng=8
 Xs4m b4 dn4 m4 vss sg13_lv_nmos w=48u l=0.2u ng=12
 Xs4q m4 un4 vmid vss sg13_lv_nmos w=48u l=0.2u ng=12
 
 * Weight 8
 Xd3n dn3 d3 vss vss sg13_lv_nmos w=0.8u l=0.13u
-Xd3p dn3 d3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+Xd3p dn3 d3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 Xu3n un3 u3 vss vss sg13_lv_nmos w=1u l=0.13u
-Xu3p un3 u3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-Xs3g b3 d3 vss vss sg13_lv_nmos w=1u l=0.13u
-Xs3r b3 un3 vref vref sg13_lv_pmos w=8u l=0.13u ng=2
+Xu3p un3 u3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xs3g b3 d3 vss vss sg13_lv_nmos w=3u l=0.13u
+Xs3r b3 un3 vref vref sg13_lv_pmos w=16u l=0.13u ng=4
 Xs3m b3 dn3 m3 vss sg13_lv_nmos w=24u l=0.2u ng=6
 Xs3q m3 un3 vmid vss sg13_lv_nmos w=24u l=0.2u ng=6
 
@@ -210,8 +210,8 @@ Xd2n dn2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xd2p dn2 d2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 Xu2n un2 u2 vss vss sg13_lv_nmos w=0.6u l=0.13u
 Xu2p un2 u2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-Xs2g b2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xs2r b2 un2 vref vref sg13_lv_pmos w=4u l=0.13u
+Xs2g b2 d2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xs2r b2 un2 vref vref sg13_lv_pmos w=8u l=0.13u ng=2
 Xs2m b2 dn2 m2 vss sg13_lv_nmos w=12u l=0.2u ng=3
 Xs2q m2 un2 vmid vss sg13_lv_nmos w=12u l=0.2u ng=3
 
@@ -220,8 +220,8 @@ Xd1n dn1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xd1p dn1 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 Xu1n un1 u1 vss vss sg13_lv_nmos w=0.4u l=0.13u
 Xu1p un1 u1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-Xs1g b1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xs1r b1 un1 vref vref sg13_lv_pmos w=2u l=0.13u
+Xs1g b1 d1 vss vss sg13_lv_nmos w=0.8u l=0.13u
+Xs1r b1 un1 vref vref sg13_lv_pmos w=4u l=0.13u
 Xs1m b1 dn1 m1 vss sg13_lv_nmos w=6u l=0.2u ng=2
 Xs1q m1 un1 vmid vss sg13_lv_nmos w=6u l=0.2u ng=2
 
@@ -230,8 +230,8 @@ Xd0n dn0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xd0p dn0 d0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 Xu0n un0 u0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xu0p un0 u0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xs0g b0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xs0r b0 un0 vref vref sg13_lv_pmos w=1u l=0.13u
+Xs0g b0 d0 vss vss sg13_lv_nmos w=0.4u l=0.13u
+Xs0r b0 un0 vref vref sg13_lv_pmos w=2u l=0.13u
 Xs0m b0 dn0 m0 vss sg13_lv_nmos w=3u l=0.2u
 Xs0q m0 un0 vmid vss sg13_lv_nmos w=3u l=0.2u
 

@@ -14,11 +14,14 @@ Xstate conv conv_b fin_d pd vdd vss sg13g2_nor3_1
 Xfin fin xp0 xn0 tmo_b vdd vss sg13g2_nand3_1
 * delay the end so the register settles before strobe
 Xfin_dp fin_n fin vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xfin_dn fin_n fin vss vss sg13_lv_nmos w=0.15u l=1.2u $ slow fall gives the register about 250 ps
+Xfin_dn fin_n fin vss vss sg13_lv_nmos w=0.15u l=0.3u $ slow fall gives the register about 120 ps
 Xfin_d2 fin_d fin_n vdd vss sg13g2_inv_1
 
-* time out from conv through an RC, speed 0 adds the second capacitor
-Xtmo_r conv tm vss rhigh w=0.5e-6 l=20e-6 m=1 b=0 $ about 50 kohm, ramp long against its own switch resistance
+* time out a set delay after clk falls, speed 0 adds the second capacitor
+* Starting the RC at the falling clock edge ties the timeout to the period, so only the short
+* delay after the edge spreads over the corners.
+Xtmo_go late clk conv_b vdd vss sg13g2_nor2_1
+Xtmo_r late tm vss rhigh w=0.5e-6 l=6.0e-6 m=1 b=0 $ about 1.6 ns to the detector threshold at tt
 Xtmo_c1 tm vss cap_cmim w=7e-6 l=7e-6 $ about 75 fF, speed 1 value
 Xspeed_b speed_b speed vdd vss sg13g2_inv_1
 Xtmo_sw tm speed_b tm2 vss sg13_lv_nmos w=1.0u l=0.13u

@@ -1,0 +1,9 @@
+# Timeout spread over the corners
+
+## Failure
+
+The first timeout was an RC started by conv. Its delay ran from 3.2 ns at ff_hot to 7.7 ns at ss_hot with the sequencer bench, because the whole 5.6 ns came from a kit resistor, a MIM capacitor and an inverter threshold. At ff_hot it fired together with the eighth decision, and at ss_hot it left 0.3 ns of tracking.
+
+## Fix
+
+The RC now starts at the falling edge of clk while a conversion runs, so about 4 ns of the timeout comes from the clock itself and only the remaining 1.6 ns (3.2 ns at speed 0, where the second capacitor is switched in) spreads with the corner.

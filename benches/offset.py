@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.trim import (CENTRE, COMMON_MODE, BenchError, DecisionEngine, bisect_trips,  # noqa: E402
+from benches.trim import (CENTRE, COMMON_MODE, BenchError, DecisionEngine, bisect_trips,
                           corner_setup, stdcell_library)
 
 LIBRARY = ROOT / "build" / "cosim" / "offset_search.so"

@@ -54,6 +54,12 @@ def corner_setup(name):
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"missing input file {path}")
+
+    # Give a hand run the kit's start-up file, which loads the device models
+    if not os.environ.get("SPICE_USERINIT_DIR") and not (folder / ".spiceinit").is_file():
+        os.environ.setdefault("PDK", "ihp-sg13g2")
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        (folder / ".spiceinit").write_text(kit.read_text())
     return folder, header, netlist, supply
 
 

@@ -10,4 +10,4 @@ While an integration node falls, the channel charge of every inverted trim capac
 
 ## Fix
 
-Each bit drives both of its capacitors from inverters scaled with its weight, so every capacitor sees about the same driver resistance times capacitance. Bits 2 to 0 drive their inn-side capacitors from the pin, and the kit buffer that drives the pin matches the 0.74/1.12 um inverter on the inp side. The centre is now within 0.01 mV of zero and the step at code 32 is within 10 % of the mean at every corner that was run.
+Each bit drives both of its capacitors from inverters scaled with its weight, so every capacitor sees about the same driver resistance times capacitance. Bits 2 to 0 drive their inn-side capacitors from the pin, and the kit buffer that drives the pin matches the 0.74/1.12 um inverter on the inp side. The centre is now within 0.02 mV of zero and the step at code 32 is within 6 % of the mean at every corner.

@@ -150,7 +150,7 @@ Xw1 top vss cparasitic c=1.5f
 * slower. The pair gate falls before the vss switch turns on, which avoids a crowbar
 * from vmid to vss.
 Xd6n dn6 d6 vss vss sg13_lv_nmos w=4u l=0.13u $ d6 sees about 10 fF
-Xd6p dn6 d6 vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xd6p dn6 d6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 Xe6n dp6 dn6 vss vss sg13_lv_nmos w=4u l=0.13u
 Xe6p dp6 dn6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ drives the 32 um vss switch
 Xu6n ua6 u6 vss vss sg13_lv_nmos w=4u l=0.13u
@@ -158,13 +158,13 @@ Xu6p ua6 u6 vdd vdd sg13_lv_pmos w=3u l=0.13u
 Xv6n ub6 ua6 vss vss sg13_lv_nmos w=4u l=0.13u
 Xv6p ub6 ua6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 Xw6n un6 ub6 vss vss sg13_lv_nmos w=48u l=0.13u ng=8 $ about 0.6 pF of switch gates
-Xw6p un6 ub6 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
+Xw6p un6 ub6 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
 
 * Weight 64 switches
 Xs6g b6 dp6 vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ about 25 ohm at ss_hot
 Xs6r b6 un6 vref vref sg13_lv_pmos w=192u l=0.13u ng=32 $ about 27 ohm at ss_hot with 0.8 V of drive
-Xs6m b6 dn6 m6 vss sg13_lv_nmos w=40u l=0.2u ng=10 $ used only while tracking, kept small for the driver and injection
-Xs6q m6 un6 vmid vss sg13_lv_nmos w=40u l=0.2u ng=10
+Xs6m b6 dn6 m6 vss sg13_lv_nmos w=120u l=0.2u ng=30 $ returns the MSB plate to vmid early in tracking, about 6 mV less sampling error on a 1 V step
+Xs6q m6 un6 vmid vss sg13_lv_nmos w=120u l=0.2u ng=30
 
 * Injection cancellation on vmid
 * The MSB pair dumps about 40 fF x 1.2 V of channel and overlap charge on vmid when it

@@ -146,9 +146,9 @@ Xc6_63 top b6 cap_cmim w=3.2u l=3.2u
 Xw1 top vss cparasitic c=1.5f
 
 * Weight 64 drivers
-* Every stage is skewed toward the edge that starts a step, so the reset edges are
-* slower. The pair gate falls before the vss switch turns on, which avoids a crowbar
-* from vmid to vss.
+* Every stage favours the edge that starts a step, while the reset edges stay strong
+* enough to return the plate to vmid early in tracking. The pair gate falls before the
+* vss switch turns on, which avoids a crowbar from vmid to vss.
 Xd6n dn6 d6 vss vss sg13_lv_nmos w=4u l=0.13u $ d6 sees about 10 fF
 Xd6p dn6 d6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 Xe6n dp6 dn6 vss vss sg13_lv_nmos w=4u l=0.13u

@@ -7,7 +7,7 @@ Convert bench: wake-up, calibration and a DC staircase
 .param speed=1
 .param period={16n - 8n*speed}
 .param release={2.75*period}
-.param first={49.5*period}
+.param first={45.5*period}
 .param stop={62*period}
 
 * Supplies, reference through 5 ohm and midpoint through 50 ohm
@@ -64,7 +64,7 @@ c0 code0 0 10f
 .option method=gear
 .save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
-.tran 20p {stop}
+.tran 50p {stop}
 
 .control
 set num_threads=1

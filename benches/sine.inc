@@ -6,12 +6,12 @@
 .param vdd=1.2
 .param period=8n
 .param release={2.75*period}
-.param record={49.5*period}
 .param stop={180*period}
 .param frequency={bin/(128*period)}
 
-* Estimated comparator and sampling noise, 0.5 mV rms differential, split over the two sides
-.param noise_diff=0.5m
+* Comparator and sampling noise, an estimate: the comparator's .noise figure at its worst
+* corner (0.34 mV rms, ff_hot) with kT/C (0.07 mV), split over the two sides
+.param noise_diff=0.35m
 
 * Supplies, reference through 5 ohm and midpoint through 50 ohm
 vvdd vdd 0 {vdd}
@@ -49,13 +49,12 @@ c2 code2 0 10f
 c1 code1 0 10f
 c0 code0 0 10f
 
-* Power from supply and references over the 128-sample record
+* Power from supply and references, averaged in .control over 128 periods from 396 ns
 bpower power 0 v=-(v(vdd)*i(vvdd) + v(vref_source)*i(vvref) + v(vmid_source)*i(vvmid))
-.meas tran power_w avg v(power) from={record} to={record + 128*period}
 
 .option method=gear
 .save v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(power)
-.tran 20p {stop}
+.tran 50p {stop}
 
 .control
 set num_threads=1
@@ -63,6 +62,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata sine.txt clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0
+meas tran power_w avg v(power) from=396n to=1420n
 let power_mw = power_w*1000
 print power_mw
 .endc

@@ -5,6 +5,7 @@ Standby bench: power-down current
 
 .param vdd=1.32
 .param period=8n
+* The measurement windows in .control assume this period
 
 * Supplies, reference through 5 ohm and midpoint through 50 ohm
 vvdd vdd 0 {vdd}
@@ -40,24 +41,26 @@ c0 code0 0 10f
 
 * Current drawn from supply, reference and midpoint, each counted by its size
 bdrawn drawn 0 v=abs(i(vvdd)) + abs(i(vvref)) + abs(i(vvmid))
-.meas tran drawn_a avg v(drawn) from={25*period} to={40*period}
-.meas tran vdd_a avg i(vvdd) from={25*period} to={40*period}
-.meas tran vref_a avg i(vvref) from={25*period} to={40*period}
-.meas tran vmid_a avg i(vvmid) from={25*period} to={40*period}
-
-* Both top plates must sit at a driven level, not drift
-.meas tran plate_p_v max v(xdut.topp) from={25*period} to={40*period}
-.meas tran plate_n_v max v(xdut.topn) from={25*period} to={40*period}
 
 .option method=gear
 .save v(drawn) i(vvdd) i(vvref) i(vvmid) v(xdut.topp) v(xdut.topn)
-.tran 20p {40*period}
+.tran 50p {40*period}
 
 .control
 set num_threads=1
 run
+
+* Average the current over the last 15 periods, after the circuit has settled
+meas tran drawn_a avg v(drawn) from=200n to=320n
+meas tran vdd_a avg i(vvdd) from=200n to=320n
+meas tran vref_a avg i(vvref) from=200n to=320n
+meas tran vmid_a avg i(vvmid) from=200n to=320n
 let transistor_ua = drawn_a*1e6
 print transistor_ua
+
+* Both top plates must sit at a driven level, not drift
+meas tran plate_p_v max v(xdut.topp) from=200n to=320n
+meas tran plate_n_v max v(xdut.topn) from=200n to=320n
 .endc
 
 .end

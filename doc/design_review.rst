@@ -57,3 +57,38 @@ The converter plan was reviewed before design work by reviewers who had only the
      - minor
      - The largest leakage of the kit's Liberty views is added, and DAC switch leakage between 0.4 and 0.8 V is budgeted.
      - standby at ff_hot.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found four more cases. Each is listed with what this project does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - Every row must hold with the extracted comparator, but the configuration is of kind models and every bench simulates the hand-written comparator, so a layout that unbalances the integration nodes or fails LVS would pass CI.
+     - serious
+     - Not built yet. The comparator and trim array get a configuration of kind analog with DRC, LVS and extraction, and every bench that holds the comparator then simulates the netlist extracted in the same run.
+     - Listed in signoff/pending (``comparator_layout``).
+   * - SR2
+     - The search is clocked by strobe and reads code7, which the register changes a few hundred picoseconds earlier. With an ordinary input delay the flow would report positive slack on a path that fails in silicon, and the co-simulation has no gate delays.
+     - serious
+     - Not built yet. The search flow must take the least lead of code7 before strobe, measured at the slowest corner, as its input delay, and constrain its outputs to settle before the next sampling edge.
+     - Listed in signoff/pending (``search_flow``).
+   * - SR3
+     - In power-down the sampling switches and the short are open, so both top plates have no DC path to a driven node and drift with leakage.
+     - moderate
+     - A long-channel NMOS from each top plate to vss, gated by pd, in the short cell. Its capacitance is counted in the top-plate parasitic.
+     - standby at ff_hot (rows ``standby_plates`` and ``standby_plates_n``).
+   * - SR4
+     - A short whose gate is boosted from one plate reaches about 2.2 V when it closes on a full-scale sample, 2.0 V from the other plate.
+     - serious
+     - The short's boost capacitor is lifted from vss to vmid, so its gate ends near vmid plus vdd whatever the sample. The stress bench closes the short on full-scale samples of both polarities.
+     - stress at ff_hot (row ``stress``).

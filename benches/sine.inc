@@ -10,8 +10,8 @@
 .param frequency={bin/(128*period)}
 
 * Comparator and sampling noise, an estimate: the comparator's .noise figure at its worst
-* corner (0.34 mV rms, ff_hot) with kT/C (0.07 mV), split over the two sides
-.param noise_diff=0.35m
+* corner (0.34 mV rms, ff_hot) with kT/C (0.07 mV), 0.35 mV rms differential, drawn with a
+* fixed seed into sine_noise.inc because trrandom's steps stall the solver at clock edges
 
 * Supplies, reference through 5 ohm and midpoint through 50 ohm
 vvdd vdd 0 {vdd}
@@ -31,8 +31,7 @@ xspeed speed_pin vdd_bench vdd_bench 0 sg13g2_buf_1
 * Full-scale sine with seeded noise, running through wake-up
 vsinp sinp_clean 0 sin(0.6 0.4 {frequency})
 vsinn sinn_clean 0 sin(0.6 -0.4 {frequency})
-vnoisep sinp sinp_clean trrandom(2 1n 0 {noise_diff/sqrt(2)} 0)
-vnoisen sinn sinn_clean trrandom(2 1n 0 {noise_diff/sqrt(2)} 0)
+.include sine_noise.inc
 rinp sinp vinp 50
 rinn sinn vinn 50
 

@@ -48,7 +48,7 @@ set num_threads=1
 run
 
 * Settle to 0.8 mV, from the driver input edge
-meas tran t_edge when v(d6)=0.6 rise=1
+meas tran t_edge when v(d6)=0.6 rise=1 td=8.5n
 meas tran top_p_end find v(topp) at=12n
 meas tran top_n_end find v(topn) at=12n
 let err_p = abs(v(topp) - top_p_end)

@@ -12,4 +12,4 @@ With the real comparator and DAC, the loop took 730 to 980 ps a bit at tt (hand 
 
 ## Status
 
-At 125 MS/s and tt the last one or two decisions are still forced by the timeout. An undecided bit reads as 1 in the register. The loop needs fewer stages between a decision and the next clkc, or a comparator that decides faster, before the conversion fits its timing table.
+With the faster bit-cell reset and DAC drivers, the convert bench met 2 LSB at tt at both speeds in the CI run of commit 76c635a (largest error 1 LSB). The loop itself was not made faster, so at tt the sine records still show codes whose last two decisions were forced by the timeout, and at ss_cold and ss_hot the code error reaches 3 to 127 LSB. An undecided bit reads as 1 in the register. The loop needs fewer stages between a decision and the next clkc, or a comparator that decides faster, before the conversion fits its timing table.

@@ -1,13 +1,24 @@
 # dogwood-lane build and checks
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+JOBS ?= $(shell nproc)
 NGSPICE_SCRIPTS ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts
 COSIM := build/cosim/offset_search.so
 RTL := rtl/offset_search.sv rtl/offset_search_cosim.sv
 
-.PHONY: all cosim test signoff spectrum clean
+.PHONY: all venv cosim test signoff spectrum crossed clean
 
-all: cosim
+all: venv cosim
+
+# Install the Python packages
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Build the search for d_cosim
 cosim: $(COSIM)
@@ -22,17 +33,28 @@ $(COSIM): $(RTL)
 	test -s $@
 
 # Run the project's own tests
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Run the whole sign-off
-signoff: cosim
-	signoff run signoff/dogwood.toml
+# Run the whole sign-off on every configuration
+signoff: all
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case "$$config" in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    $(WITH_VENV) signoff run -j $(JOBS) "$$config" || status=1; \
+	done; \
+	exit $$status
 
 # Convert a full-scale sine at typical and plot its spectrum
-spectrum: cosim
-	signoff sim signoff/dogwood.toml sine_low --corner tt
+spectrum: all
+	$(WITH_VENV) signoff sim signoff/dogwood.toml sine_low --corner tt
 	$(PYTHON) -m benches.plot_spectrum build/signoff/dogwood.sim.sine_low/spec/sine_low/tt/codes.txt 9 doc/plots/spectrum_tt.png
+
+# Run each block's shortest bench at the crossed corners
+crossed: all
+	$(WITH_VENV) signoff sim -j $(JOBS) benches/crossed.toml comparator_delay sequencer_timing bootstrap_ron cdac_settle short_settle trim \
+	    --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs --out build/crossed
 
 clean:
 	rm -rf build

@@ -62,7 +62,7 @@ c1 code1 0 10f
 c0 code0 0 10f
 
 .option method=gear
-.save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xsequence.xp0) v(xdut.xsequence.xn0) v(xdut.xsequence.timeout)
 
 .tran 50p {stop}
 
@@ -71,7 +71,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata convert.txt pd clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0
+let xp0 = v(xdut.xsequence.xp0)
+let xn0 = v(xdut.xsequence.xn0)
+let timeout = v(xdut.xsequence.timeout)
+wrdata convert.txt pd clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0 xp0 xn0 timeout
 .endc
 
 .end

@@ -20,11 +20,14 @@ def figures(table, vdd, levels):
     release = records.falling_edges(table["time"], table["pd"], vdd / 2)
     if release.size == 0 or release[0] > edges[0]:
         raise RecordError("power-down is never released before the first ready")
-    return {
+    found = {
         "code_error_lsb": float(np.max(np.abs(errors))),
         "wake_ns": float((edges[0] - release[0]) * 1e9),
-        "conversions": int(codes.size),
-    }, codes, inputs
+        "ready_margin_ps": float(np.min(records.ready_margins(table, vdd, edges)) * 1e12),
+    }
+    eighth, forced = records.decision_timing(table, vdd, edges)
+    found.update(records.timing_figures(eighth, forced))
+    return found, codes, inputs
 
 
 def main():
@@ -36,15 +39,15 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     print(f"reading {os.path.join(folder, arguments.table)}", file=sys.stderr)
     try:
-        table = records.read_table(os.path.join(folder, arguments.table), ["time", "pd", "clk", "ready", "sinp", "sinn"])
+        table = records.read_table(os.path.join(folder, arguments.table), ["time", "pd", "clk", "ready", "sinp", "sinn", "xp0", "xn0", "timeout"])
         found, codes, inputs = figures(table, vdd, arguments.levels)
     except RecordError as error:
         print(f"error: {error}")
         return 1
     for code, level in zip(codes, inputs):
         print(f"level {level:+.5f} V: code {code}, ideal {records.ideal_codes(level):.2f}", file=sys.stderr)
-    print(f"code_error_lsb = {found['code_error_lsb']:.4f}")
-    print(f"wake_ns = {found['wake_ns']:.3f}")
+    for name, value in found.items():
+        print(f"{name} = {value:.5f}")
     return 0
 
 

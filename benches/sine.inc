@@ -52,7 +52,7 @@ c0 code0 0 10f
 bpower power 0 v=-(v(vdd)*i(vvdd) + v(vref_source)*i(vvref) + v(vmid_source)*i(vvmid))
 
 .option method=gear
-.save v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(power)
+.save v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xsequence.xp0) v(xdut.xsequence.xn0) v(xdut.xsequence.timeout) v(power)
 .tran 50p {stop}
 
 .control
@@ -60,7 +60,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata sine.txt clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0
+let xp0 = v(xdut.xsequence.xp0)
+let xn0 = v(xdut.xsequence.xn0)
+let timeout = v(xdut.xsequence.timeout)
+wrdata sine.txt clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0 xp0 xn0 timeout
 meas tran power_w avg v(power) from=396n to=1420n
 let power_mw = power_w*1000
 print power_mw

@@ -20,6 +20,11 @@ def figures(table, vdd, signal_bin):
     inputs = records.sampled_inputs(table, vdd, edges)
     found = {"sndr_db": spectrum.sndr_db(codes, signal_bin, SAMPLES)}
 
+    # Time the conversions against the timeout
+    eighth, forced = records.decision_timing(table, vdd, edges)
+    found.update(records.timing_figures(eighth, forced))
+    found["ready_margin_ps"] = float(np.min(records.ready_margins(table, vdd, edges)) * 1e12)
+
     # Fit code against input over the unclipped samples
     inside = (codes > 0) & (codes < spectrum.CODES - 1)
     if inside.sum() < SAMPLES // 2:
@@ -41,14 +46,14 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     print(f"reading {os.path.join(folder, arguments.table)}", file=sys.stderr)
     try:
-        table = records.read_table(os.path.join(folder, arguments.table), ["time", "clk", "ready", "sinp", "sinn"])
+        table = records.read_table(os.path.join(folder, arguments.table), ["time", "clk", "ready", "sinp", "sinn", "xp0", "xn0", "timeout"])
         found, codes = figures(table, vdd, arguments.bin)
     except RecordError as error:
         print(f"error: {error}")
         return 1
     np.savetxt(os.path.join(folder, arguments.codes), codes, fmt="%d")
-    print(f"sndr_db = {found['sndr_db']:.3f}")
-    print(f"range_fraction = {found['range_fraction']:.5f}")
+    for name, value in found.items():
+        print(f"{name} = {value:.5f}")
     return 0
 
 

@@ -82,3 +82,75 @@ def sampled_inputs(table, vdd, ready_times, positive="sinp", negative="sinn"):
 def ideal_codes(differential):
     """The exact code an ideal converter gives, as a real number (0 at -0.8 V plus half an LSB)."""
     return (np.asarray(differential) + 0.8) / LSB_VOLTS - 0.5
+
+
+def ready_margins(table, vdd, ready_times, bits=8, band=0.1, hold=1e-9):
+    """Time from the last movement of any code output to each ready edge, negative if one moves after it.
+
+    A bit has settled once it stays within band * vdd of the level it holds hold seconds after ready.
+    """
+    time = table["time"]
+    margins = []
+    for index, when in enumerate(ready_times):
+        start = ready_times[index - 1] + hold if index > 0 else time[0]
+        window = (time >= start) & (time <= when + hold)
+        if not np.any(window):
+            raise RecordError(f"no samples around the ready at {when * 1e9:.2f} ns")
+        last = start
+        for bit in range(bits):
+            signal = table[f"code{bit}"]
+            final = value_at(time, signal, when + hold)
+            away = np.nonzero(window & (np.abs(signal - final) > band * vdd))[0]
+            if away.size:
+                last = max(last, time[min(away[-1] + 1, time.size - 1)])
+        margins.append(when - last)
+    return np.array(margins)
+
+
+def decision_timing(table, vdd, ready_times, done_p="xp0", done_n="xn0", timeout="timeout"):
+    """Eighth-decision time after the sampling edge and whether the timeout fired, per conversion.
+
+    The bit-0 capture nodes are precharged high and one of them falls when the eighth decision is
+    stored. A conversion whose timeout rises before that is forced, and its eighth time is nan.
+    """
+    for name in (done_p, done_n, timeout):
+        if name not in table:
+            raise RecordError(f"the record lacks the column {name}")
+    time = table["time"]
+    clock_edges = rising_edges(time, table["clk"], vdd / 2)
+    stored = np.sort(np.concatenate([falling_edges(time, table[done_p], vdd / 2),
+                                     falling_edges(time, table[done_n], vdd / 2)]))
+    fired = rising_edges(time, table[timeout], vdd / 2)
+    eighth, forced = [], []
+    for when in ready_times:
+        earlier = clock_edges[clock_edges < when]
+        if earlier.size == 0:
+            raise RecordError(f"no clock edge precedes the ready at {when * 1e9:.2f} ns")
+        edge = earlier[-1]
+        inside = stored[(stored > edge) & (stored < when)]
+        timed_out = fired[(fired > edge) & (fired < when)]
+        first_store = inside[0] if inside.size else np.inf
+        first_fire = timed_out[0] if timed_out.size else np.inf
+        if not np.isfinite(first_store) and not np.isfinite(first_fire):
+            raise RecordError(f"the conversion that ends at {when * 1e9:.2f} ns neither stored bit 0 nor timed out")
+        is_forced = first_fire < first_store
+        forced.append(is_forced)
+        eighth.append(np.nan if is_forced else first_store - edge)
+    return np.array(eighth), np.array(forced, dtype=bool)
+
+
+def timing_figures(eighth, forced):
+    """Latest and 95th-percentile eighth-decision time in ns, and the share of forced conversions.
+
+    A forced conversion counts as later than every stored one in the percentile (nearest rank).
+    """
+    if eighth.size == 0:
+        raise RecordError("no conversions to time")
+    found = {"forced_fraction": float(np.mean(forced))}
+    if np.any(~forced):
+        found["eighth_ns_max"] = float(np.max(eighth[~forced]) * 1e9)
+    ranked = np.sort(np.where(forced, np.inf, eighth))
+    p95 = ranked[int(np.ceil(0.95 * ranked.size)) - 1]
+    if np.isfinite(p95):
+        found["eighth_ns_p95"] = float(p95 * 1e9)
+    return found

@@ -15,8 +15,15 @@ PERIOD = 8e-9
 STEP = 50e-12
 
 
-def synthetic_table(levels, codes, wake_periods=3, release=10e-9, code_changes_on="rise", inverted=False):
-    """A waveform table of a converter that gives the listed codes, one per period after wake-up."""
+def synthetic_table(levels, codes, wake_periods=3, release=10e-9, code_changes_on="rise", inverted=False,
+                    lead=0.3e-9, eighth=None, side="p"):
+    """A waveform table of a converter that gives the listed codes, one per period after wake-up.
+
+    The code changes lead seconds before ready rises. Bit 0 is stored eighth[n] seconds after the
+    sampling edge of conversion n (default 5 ns); None there means the timeout fired at 5.2 ns.
+    """
+    if eighth is None:
+        eighth = [5e-9] * len(levels)
     count = int((release + (wake_periods + len(levels) + 2) * PERIOD) / STEP)
     time = np.arange(count) * STEP
     phase = np.mod(time, PERIOD)
@@ -27,7 +34,9 @@ def synthetic_table(levels, codes, wake_periods=3, release=10e-9, code_changes_o
     bits = np.zeros((8, count))
     sinp = np.full(count, 0.6)
     sinn = np.full(count, 0.6)
-    held = 0
+    xp0 = np.full(count, VDD)
+    xn0 = np.full(count, VDD)
+    timeout = np.zeros(count)
     for index, (level, code) in enumerate(zip(levels, codes)):
         start = first_edge + index * PERIOD
         rise, fall = start + 5.5e-9, start + PERIOD
@@ -36,13 +45,17 @@ def synthetic_table(levels, codes, wake_periods=3, release=10e-9, code_changes_o
         window = (time >= start - PERIOD / 2) & (time < start + PERIOD / 2)
         sinp[window] = 0.6 + level / 2
         sinn[window] = 0.6 - level / 2
-        change = rise if code_changes_on == "rise" else fall
+        change = rise - lead if code_changes_on == "rise" else fall
         after = time >= change
         value = 255 - code if inverted else code
         for bit in range(8):
             bits[bit, after] = VDD * ((value >> bit) & 1)
-        held = value
-    table = {"time": time, "clk": clk, "pd": pd, "ready": ready, "sinp": sinp, "sinn": sinn}
+        if eighth[index] is None:
+            timeout[(time >= start + 5.2e-9) & (time < fall)] = VDD
+        else:
+            (xp0 if side == "p" else xn0)[(time >= start + eighth[index]) & (time < fall)] = 0.0
+    table = {"time": time, "clk": clk, "pd": pd, "ready": ready, "sinp": sinp, "sinn": sinn,
+             "xp0": xp0, "xn0": xn0, "timeout": timeout}
     table.update({f"code{bit}": bits[bit] for bit in range(8)})
     return table
 
@@ -130,5 +143,63 @@ def test_convert_post_prints_figures(tmp_path):
     done = subprocess.run([sys.executable, "-m", "benches.convert_post"], env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": ""},
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "code_error_lsb = 0.0000" in done.stdout
-    assert "wake_ns = 35.500" in done.stdout
+    assert "code_error_lsb = 0.00000\n" in done.stdout
+    assert "wake_ns = 35.50000\n" in done.stdout
+    assert "forced_fraction = 0.00000\n" in done.stdout
+
+
+def test_ready_margin_known_answer():
+    found, _, _ = convert_post.figures(synthetic_table(LEVELS, ideal(LEVELS), lead=0.3e-9), VDD, len(LEVELS))
+    assert abs(found["ready_margin_ps"] - 300) <= 2e12 * STEP
+
+
+def test_ready_margin_negative_when_code_moves_after_ready():
+    table = synthetic_table(LEVELS, ideal(LEVELS), lead=0.3e-9)
+    late = synthetic_table(LEVELS, ideal(LEVELS), lead=-0.2e-9)
+    edges = records.rising_edges(table["time"], table["ready"], VDD / 2)
+    margins = records.ready_margins(late, VDD, edges)
+    assert np.all(np.abs(margins * 1e12 + 200) <= 2e12 * STEP)
+
+
+@pytest.mark.parametrize("order", [(0.1e-9, 0.6e-9), (0.6e-9, 0.1e-9)])
+def test_ready_margin_takes_the_least_in_either_order(order):
+    table = synthetic_table(LEVELS[:2], ideal(LEVELS[:2]), lead=order[0])
+    other = synthetic_table(LEVELS[:2], ideal(LEVELS[:2]), lead=order[1])
+    # Splice the second conversion of the other table in, so the two leads differ
+    half = int((10e-9 + 4.5 * PERIOD) / STEP)
+    for bit in range(8):
+        table[f"code{bit}"][half:] = other[f"code{bit}"][half:]
+    edges = records.rising_edges(table["time"], table["ready"], VDD / 2)
+    assert abs(np.min(records.ready_margins(table, VDD, edges)) * 1e12 - 100) <= 2e12 * STEP
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_eighth_decision_known_answer(side):
+    times = [4.0e-9, 5.3e-9, None, 4.4e-9, 3.9e-9, 4.1e-9, 4.2e-9, 4.3e-9, 4.5e-9]
+    found, _, _ = convert_post.figures(synthetic_table(LEVELS, ideal(LEVELS), eighth=times, side=side), VDD, len(LEVELS))
+    assert abs(found["eighth_ns_max"] - 5.3) <= 2e9 * STEP
+    assert abs(found["forced_fraction"] - 1 / 9) < 1e-9
+    assert "eighth_ns_p95" not in found
+
+
+def test_eighth_decision_percentile_counts_forced_as_late():
+    times = [4.0e-9] * 19 + [None]
+    eighth = np.array([np.nan if value is None else value for value in times])
+    forced = np.array([value is None for value in times])
+    found = records.timing_figures(eighth, forced)
+    assert abs(found["eighth_ns_p95"] - 4.0) < 1e-9
+    assert abs(found["forced_fraction"] - 0.05) < 1e-9
+
+
+def test_timing_needs_its_columns():
+    table = synthetic_table(LEVELS, ideal(LEVELS))
+    del table["timeout"]
+    with pytest.raises(RecordError):
+        convert_post.figures(table, VDD, len(LEVELS))
+
+
+def test_timing_fails_when_a_conversion_neither_ends_nor_times_out():
+    table = synthetic_table(LEVELS, ideal(LEVELS))
+    table["xp0"][:] = VDD
+    with pytest.raises(RecordError):
+        convert_post.figures(table, VDD, len(LEVELS))

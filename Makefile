@@ -53,7 +53,7 @@ spectrum: all
 
 # Run each block's shortest bench at the crossed corners
 crossed: all
-	$(WITH_VENV) signoff sim -j $(JOBS) benches/crossed.toml comparator_delay sequencer_timing bootstrap_ron cdac_settle short_settle trim \
+	$(WITH_VENV) signoff sim -j $(JOBS) benches/crossed.toml comparator_delay sequencer_timing bootstrap_ron cdac_settle short_settle dac_gain trim \
 	    --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs --out build/crossed
 
 clean:

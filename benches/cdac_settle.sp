@@ -30,14 +30,14 @@ Vinp sinp 0 0.6
 Rinp sinp inp 50
 Xswp inp topp trk pd vdd vss bootstrap
 Xdacp topp d6 zero zero zero zero zero zero zero zero zero zero zero zero zero vref vmid vdd vss cdac
-Xcmpp topp vss cap_cmim w=1.6u l=1.6u $ comparator input
+Xcmpp topp vss cap_cmim w=2.35u l=2.35u $ comparator input
 
 * Side N, weight 64 to vref
 Vinn sinn 0 0.6
 Rinn sinn inn 50
 Xswn inn topn trk pd vdd vss bootstrap
 Xdacn topn zero zero zero zero zero zero zero u6 zero zero zero zero zero zero vref vmid vdd vss cdac
-Xcmpn topn vss cap_cmim w=1.6u l=1.6u
+Xcmpn topn vss cap_cmim w=2.35u l=2.35u
 
 .option method=gear reltol=1e-4
 .save v(topp) v(topn) v(d6) v(u6)

@@ -1,9 +1,10 @@
-* Sequencer timing with a comparator stand-in
+* Sequencer timing with the comparator in its loop
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include sg13g2_stdcell.spice
+.include ../netlists/comparator.spice
 .include ../netlists/bitcell.spice
 .include ../netlists/arm.spice
 .include ../netlists/loop.spice
@@ -13,42 +14,56 @@
 
 .param vdd=1.2
 .param speed=1
-.param period={speed > 0.5 ? 8n : 16n}
-.param xin=0.3
-.param meta=0
-.option method=gear reltol=1e-4
+.param period={speed > 0.5 ? 8e-9 : 16e-9}
+.param t1=4e-9
+.param t2={t1+period}
+.param t3={t1+2*period}
+.param t4={t1+3*period}
+.param t5={t1+4*period}
+.option method=gear
 
 * supplies and controls
 Vdd vdd 0 {vdd}
 Vspeed speed 0 {speed*vdd}
 Vpd pd_src 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
-Vcal cal 0 0
-Vcal_done cal_done 0 {vdd}
-Vclk clk_src 0 PULSE(0 {vdd} 4n 50p 50p {period/2-50p} {period})
-Xclk_buf clk clk_src vdd 0 sg13g2_buf_1
+Vclk clk_src 0 PULSE(0 {vdd} {t1} 50p 50p {period/2-50p} {period})
+Vcal cal_src 0 PWL(0 0 {t5-1.2e-9} 0 {t5-1.15e-9} {vdd} {t5+6.6e-9} {vdd} {t5+6.65e-9} 0)
+Vcal_done done_src 0 PWL(0 {vdd} {t5-1.2e-9} {vdd} {t5-1.15e-9} 0 {t5+6.6e-9} 0 {t5+6.65e-9} {vdd})
+Xclk_buf clk clk_src vdd 0 sg13g2_buf_4
 Xpd_buf pd pd_src vdd 0 sg13g2_buf_1
+Xcal_buf cal cal_src vdd 0 sg13g2_buf_1
+Xdone_buf cal_done done_src vdd 0 sg13g2_buf_1
 
 Xseq clk speed pd cal cal_done outp outn trk sh clkc
 + bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 + code7 code6 code5 code4 code3 code2 code1 code0 strobe ready vdd 0 sequencer
 
-* cdac inputs, one d and one u input on each bit line
-Cbp7 bp7 0 20f
-Cbp6 bp6 0 20f
-Cbp5 bp5 0 20f
-Cbp4 bp4 0 20f
-Cbp3 bp3 0 20f
-Cbp2 bp2 0 20f
-Cbp1 bp1 0 20f
-Cbn7 bn7 0 20f
-Cbn6 bn6 0 20f
-Cbn5 bn5 0 20f
-Cbn4 bn4 0 20f
-Cbn3 bn3 0 20f
-Cbn2 bn2 0 20f
-Cbn1 bn1 0 20f
+* comparator at trim code 32
+Xcmp inp inn clkc outp outn t5 t4 t3 t2 t1 t0 vdd 0 comparator
+Xt5 t5 vdd vdd 0 sg13g2_buf_1
+Xt4 t4 0 vdd 0 sg13g2_buf_1
+Xt3 t3 0 vdd 0 sg13g2_buf_1
+Xt2 t2 0 vdd 0 sg13g2_buf_1
+Xt1 t1 0 vdd 0 sg13g2_buf_1
+Xt0 t0 0 vdd 0 sg13g2_buf_1
 
-* output loads
+* cdac gate loads on the bit lines, wiring is in the sequencer
+Cbp7 bp7 0 25f
+Cbn7 bn7 0 25f
+Cbp6 bp6 0 23f
+Cbn6 bn6 0 23f
+Cbp5 bp5 0 12f
+Cbn5 bn5 0 12f
+Cbp4 bp4 0 7f
+Cbn4 bn4 0 7f
+Cbp3 bp3 0 4f
+Cbn3 bn3 0 4f
+Cbp2 bp2 0 3f
+Cbn2 bn2 0 3f
+Cbp1 bp1 0 3f
+Cbn1 bn1 0 3f
+
+* output loads, trk and sh carry their switch gates
 Ccode7 code7 0 10f
 Ccode6 code6 0 10f
 Ccode5 code5 0 10f
@@ -59,30 +74,37 @@ Ccode1 code1 0 10f
 Ccode0 code0 0 10f
 Cstrobe strobe 0 10f
 Cready ready 0 10f
-Ctrk trk 0 10f
-Csh sh 0 10f
-Cclkc clkc 0 10f
+Ctrk trk 0 8f
+Csh sh 0 5f
 
-* comparator stand-in, a bench fixture only
-* The residue of an ideal MCS DAC is held while clkc is high, the decision appears about
-* 150 ps after clkc rises and both outputs reset as soon as clkc falls.
-Bres res 0 V={xin} - ( (V(bp7)-V(bn7))*0.5 + (V(bp6)-V(bn6))*0.25 + (V(bp5)-V(bn5))*0.125
+* residue fixture, a bench stimulus only
+* An ideal MCS DAC forms the residue from the bit lines. Its size is limited to the lim level
+* (20 mV, 1 mV in the calibration conversion) with the sign kept, so every decision sees the
+* same residue, and it reaches the comparator through the DAC's source impedance.
+Vxin xin 0 PWL(0 0.39453 {t2-1e-9} 0.39453 {t2-0.99e-9} -0.39453 {t3-1e-9} -0.39453 {t3-0.99e-9} 0.33203
++ {t4-1e-9} 0.33203 {t4-0.99e-9} -0.2 {t5-1e-9} -0.2 {t5-0.99e-9} 0.1)
+Vlim lim 0 PWL(0 0.02 {t5-1e-9} 0.02 {t5-0.99e-9} 0.001)
+Bres res 0 V=0.8*(V(xin) - ( (V(bp7)-V(bn7))*0.5 + (V(bp6)-V(bn6))*0.25 + (V(bp5)-V(bn5))*0.125
 + + (V(bp4)-V(bn4))*0.0625 + (V(bp3)-V(bn3))*0.03125 + (V(bp2)-V(bn2))*0.015625
-+ + (V(bp1)-V(bn1))*0.0078125 ) / {vdd}
-Strack res res_held 0 clkc track_switch
-Cheld res_held 0 100f
-.model track_switch sw vt={-vdd/2} vh=0.01 ron=100 roff=1e12
-Bclk_sense clk_s 0 V=V(clkc)
-Rclk_f clk_s clk_f 1k
-Cclk_f clk_f 0 210f
-Bdec_p outp_i 0 V={vdd*(1-meta)} * u(V(clk_f)-{vdd/2}) * u(V(clkc)-{vdd/2}) * u(V(res_held))
-Bdec_n outn_i 0 V={vdd*(1-meta)} * u(V(clk_f)-{vdd/2}) * u(V(clkc)-{vdd/2}) * u(-V(res_held))
-Rout_p outp_i outp 1k
-Cout_p outp 0 15f
-Rout_n outn_i outn 1k
-Cout_n outn 0 15f
++ + (V(bp1)-V(bn1))*0.0078125 ) / {vdd})
+Bsrc_p src_p 0 V=0.6 + 0.5*V(lim)*tanh(V(res)/1m)
+Bsrc_n src_n 0 V=0.6 - 0.5*V(lim)*tanh(V(res)/1m)
+Rsrc_p src_p inp 100
+Rsrc_n src_n inn 100
+Cplate_p inp 0 1p
+Cplate_n inn 0 1p
 
-* decisions stored
+* undecided comparator, a bench stimulus only
+* A real comparator cannot be held metastable on purpose, so its outputs are clamped low: in the
+* third conversion once bit 4 is stored, in the fourth from the start.
+Vhold3 hold3 0 PWL(0 0 {t3-0.5e-9} 0 {t3-0.49e-9} 1 {t4-0.5e-9} 1 {t4-0.49e-9} 0)
+Vhold7 hold7 0 PWL(0 0 {t4-0.5e-9} 0 {t4-0.49e-9} 1 {t5-0.5e-9} 1 {t5-0.49e-9} 0)
+Bclamp clamp 0 V=((V(hold3) > 0.5 && V(st4) > {0.9*vdd}) || V(hold7) > 0.5) ? 1 : 0
+Sclamp_p outp 0 clamp 0 clamp_switch
+Sclamp_n outn 0 clamp 0 clamp_switch
+.model clamp_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12
+
+* probes
 Bst7 st7 0 V=V(bp7)+V(bn7)
 Bst6 st6 0 V=V(bp6)+V(bn6)
 Bst5 st5 0 V=V(bp5)+V(bn5)
@@ -91,55 +113,172 @@ Bst3 st3 0 V=V(bp3)+V(bn3)
 Bst2 st2 0 V=V(bp2)+V(bn2)
 Bst1 st1 0 V=V(bp1)+V(bn1)
 Bst0 st0 0 V=V(bp0)+V(bn0)
+Bvalid valid 0 V=max(V(outp),V(outn))
 Bcode code 0 V=(128*V(code7)+64*V(code6)+32*V(code5)+16*V(code4)+8*V(code3)+4*V(code2)+2*V(code1)+V(code0))/{vdd}
+
+.csparam half={vdd/2}
+.csparam high={0.9*vdd}
+.csparam low={0.1*vdd}
+.csparam tc1={t1}
+.csparam tc2={t2}
+.csparam tc3={t3}
+.csparam tc4={t4}
+.csparam tc5={t5}
+.csparam before_cal={t5-1.7e-9}
+.csparam after_cal={t5+6.5e-9}
 
 .control
 set num_threads=1
-save clk clkc trk strobe st7 st6 st5 st4 st3 st2 st1 st0 code xseq.fin
+save clk clkc trk sh strobe ready valid xseq.timeout st7 st6 st5 st4 st3 st2 st1 st0 code
++ code7 code6 code5 code4 code3 code2 code1 code0
 
-echo "sequencer_timing: conversion of a fixed input, speed = {speed}"
-tran 10p 24n
-meas tran t_clk when v(clk)=0.6 rise=1 td=3n
-meas tran t7 when v(st7)=0.6 rise=1 td=3.5n
-meas tran t6 when v(st6)=0.6 rise=1 td=3.5n
-meas tran t5 when v(st5)=0.6 rise=1 td=3.5n
-meas tran t4 when v(st4)=0.6 rise=1 td=3.5n
-meas tran t3 when v(st3)=0.6 rise=1 td=3.5n
-meas tran t2 when v(st2)=0.6 rise=1 td=3.5n
-meas tran t1 when v(st1)=0.6 rise=1 td=3.5n
-meas tran t0 when v(st0)=0.6 rise=1 td=3.5n
-meas tran t_strobe when v(strobe)=0.6 rise=1 td=3.5n
-meas tran t_trk_up when v(trk)=0.6 rise=1 td=3.5n
-meas tran t_trk_down when v(trk)=0.6 fall=2 td=3.5n
-meas tran code_out find v(code) at=11.9n
-meas tran c7 when v(clkc)=0.6 rise=2 td=3.5n
-meas tran c1 when v(clkc)=0.6 rise=8 td=3.5n
+echo "sequencer_timing: five conversions at 125 MS/s"
+tran 20p 44n
 
-* derive the figures
-let msb_ns = (t7 - t_clk)*1e9
-let eighth_ns = (t0 - t_clk)*1e9
-let strobe_ns = (t_strobe - t_clk)*1e9
-let track_ns = (t_trk_down - t_trk_up)*1e9
-let steps = vector(7)
-let steps[0] = t6 - t7
-let steps[1] = t5 - t6
-let steps[2] = t4 - t5
-let steps[3] = t3 - t4
-let steps[4] = t2 - t3
-let steps[5] = t1 - t2
-let steps[6] = t0 - t1
-let later_bit_max_ps = vecmax(steps)*1e12
-let settle_msb_ps = (c7 - t7)*1e12
-let settle_last_ps = (c1 - t1)*1e12
-print msb_ns eighth_ns strobe_ns track_ns later_bit_max_ps settle_msb_ps settle_last_ps code_out
+* clock edges
+meas tran e1 when v(clk)=$&half rise=1 td=3n
+meas tran e2 when v(clk)=$&half rise=2 td=3n
+meas tran e3 when v(clk)=$&half rise=3 td=3n
+meas tran e4 when v(clk)=$&half rise=4 td=3n
+meas tran e5 when v(clk)=$&half rise=5 td=3n
 
-echo "sequencer_timing: comparator held metastable"
-alterparam meta=1
+* decisions stored, first two conversions
+foreach bit 7 6 5 4
+  meas tran a$bit when v(st$bit)=$&half rise=1 td=$&tc1
+  meas tran b$bit when v(st$bit)=$&half rise=1 td=$&tc2
+end
+
+* comparator clock and decisions for the MSB and the next three bits
+* Only these steps are timed, so the cycle figures stay defined when a slow comparator
+* lets the timeout force the lower bits.
+foreach step 1 2 3 4
+  meas tran ka$step when v(clkc)=$&half rise=$step td=$&tc1
+  meas tran va$step when v(valid)=$&half rise=$step td=$&tc1
+  meas tran kb$step when v(clkc)=$&half rise=$step td=$&tc2
+  meas tran vb$step when v(valid)=$&half rise=$step td=$&tc2
+end
+
+* cycle, comparator and loop parts
+let cycles = vector(6)
+let cycles[0] = a6 - a7
+let cycles[1] = a5 - a6
+let cycles[2] = a4 - a5
+let cycles[3] = b6 - b7
+let cycles[4] = b5 - b6
+let cycles[5] = b4 - b5
+let compares = vector(6)
+let compares[0] = va2 - ka2
+let compares[1] = va3 - ka3
+let compares[2] = va4 - ka4
+let compares[3] = vb2 - kb2
+let compares[4] = vb3 - kb3
+let compares[5] = vb4 - kb4
+let loops = cycles - compares
+let msb_ns = max(a7 - e1, b7 - e2)*1e9
+let cycle_ps = vecmax(cycles)*1e12
+let compare_ps = vecmax(compares)*1e12
+let loop_ps = vecmax(loops)*1e12
+
+* timeout, forced in the third and fourth conversions only
+meas tran fire3 when v(xseq.timeout)=$&half rise=1 td=$&tc3
+meas tran fire4 when v(xseq.timeout)=$&half rise=1 td=$&tc4
+meas tran quiet max v(xseq.timeout) from=$&tc1 to=$&tc3
+let timeout_ns = max(fire3 - e3, fire4 - e4)*1e9
+let timeout_quiet_v = quiet
+
+* sampling switch, tracking and end of conversion
+meas tran trk_up1 when v(trk)=$&half rise=1 td=$&tc1
+meas tran strobe_up1 when v(strobe)=$&half rise=1 td=$&tc1
+meas tran ready_up1 when v(ready)=$&half rise=1 td=$&tc1
+meas tran trk_up2 when v(trk)=$&half rise=1 td=$&tc2
+meas tran strobe_up2 when v(strobe)=$&half rise=1 td=$&tc2
+meas tran ready_up2 when v(ready)=$&half rise=1 td=$&tc2
+meas tran trk_up3 when v(trk)=$&half rise=1 td=$&tc3
+meas tran strobe_up3 when v(strobe)=$&half rise=1 td=$&tc3
+meas tran ready_up3 when v(ready)=$&half rise=1 td=$&tc3
+meas tran trk_up4 when v(trk)=$&half rise=1 td=$&tc4
+meas tran strobe_up4 when v(strobe)=$&half rise=1 td=$&tc4
+meas tran ready_up4 when v(ready)=$&half rise=1 td=$&tc4
+meas tran trk_down2 when v(trk)=$&half fall=1 td=$&tc2
+meas tran trk_down3 when v(trk)=$&half fall=1 td=$&tc3
+meas tran trk_down4 when v(trk)=$&half fall=1 td=$&tc4
+let track_ns = min(min(trk_down2 - trk_up1, trk_down3 - trk_up2), trk_down4 - trk_up3)*1e9
+let open_ps = max(max(trk_down2 - e2, trk_down3 - e3), trk_down4 - e4)*1e12
+let end1 = max(trk_up1, max(strobe_up1, ready_up1)) - e1
+let end2 = max(trk_up2, max(strobe_up2, ready_up2)) - e2
+let end3 = max(trk_up3, max(strobe_up3, ready_up3)) - e3
+let end4 = max(trk_up4, max(strobe_up4, ready_up4)) - e4
+let end_ns = max(max(end1, end2), max(end3, end4))*1e9
+
+* code outputs settled before ready, second conversion
+* A bit has settled once it stays within 0.1 vdd of the level it holds 1 ns after ready.
+let settled = tc2
+let final_at = ready_up2 + 1e-9
+foreach bit 7 6 5 4 3 2 1 0
+  meas tran final$bit find v(code$bit) at=$&final_at
+  let away = (abs(v(code$bit) - final$bit) gt $&low) * (time gt tc2) * (time lt ready_up2)
+  let settled = max(settled, vecmax(away * time))
+end
+let ready_margin_ps = (ready_up2 - settled)*1e12
+let strobe_margin_ps = (strobe_up2 - settled)*1e12
+
+* codes, read just before the next sampling edge
+meas tran code1 find v(code) at=$&tc2
+meas tran code2 find v(code) at=$&tc3
+meas tran code3 find v(code) at=$&tc4
+meas tran code4 find v(code) at=$&tc5
+let forced_code_ok = abs(code3 - 168) lt 0.5 and abs(code4 - 128) lt 0.5
+
+* calibration conversion with cal_done low at its sampling edge
+* cal rises 1.2 ns before the fifth edge and falls 6.6 ns after it, once the calibration conversion has ended as in the converter. The sampling switches open, or
+* stay open if the fourth conversion is still running, the short closes, the conversion stops
+* at its MSB, and tracking resumes as cal falls.
+meas tran cal7 when v(st7)=$&half rise=1 td=$&tc5
+meas tran cal_strobe when v(strobe)=$&half rise=1 td=$&tc5
+meas tran cal_ready max v(ready) from=$&tc5+0.6n to=43.8n
+meas tran sh_up when v(sh)=$&half rise=1 td=$&before_cal
+let trk_high = (v(trk) gt $&half) * (time lt sh_up)
+let trk_down_cal = vecmax(trk_high * time)
+meas tran sh_down when v(sh)=$&half fall=1 td=$&tc5
+meas tran trk_up_cal when v(trk)=$&half rise=1 td=$&after_cal
+let msb_cal_ns = (cal7 - e5)*1e9
+let cal_end_ns = (cal_strobe - e5)*1e9
+let ready_cal_v = cal_ready
+let break_ps = min(sh_up - trk_down_cal, trk_up_cal - sh_down)*1e12
+
+print msb_ns cycle_ps compare_ps loop_ps timeout_ns track_ns open_ps end_ns
+print ready_margin_ps strobe_margin_ps forced_code_ok code1 code2 code3 code4
+print msb_cal_ns cal_end_ns ready_cal_v break_ps
+
+* eighth decision, printed only when both conversions finish before their timeout
+* The first sample with bit 0 stored is taken from the waveform, so a forced conversion
+* leaves no failed measure behind.
+let stored_a = (v(st0) gt $&half) * (time gt tc1) * (time lt tc2)
+let stored_b = (v(st0) gt $&half) * (time gt tc2) * (time lt tc3)
+let first_a = vecmin(time + (1 - stored_a))
+let first_b = vecmin(time + (1 - stored_b))
+let reached = (first_a lt tc2) * (first_b lt tc3)
+if reached
+  let eighth_ns = max(first_a - e1, first_b - e2)*1e9
+  print eighth_ns timeout_quiet_v
+else
+  echo "sequencer_timing: the eighth decision was not reached, the timeout fired first"
+end
+
+echo "sequencer_timing: the same conversions at 62.5 MS/s"
+alterparam speed=0
 reset
-tran 10p 24n
-meas tran t_clk_meta when v(clk)=0.6 rise=1 td=3n
-meas tran t_timeout when v(xseq.fin)=0.6 rise=1 td=3.5n
-let timeout_ns = (t_timeout - t_clk_meta)*1e9
-print timeout_ns
+tran 50p 68n
+meas tran slow_e4 when v(clk)=$&half rise=4 td=3n
+meas tran slow_fire4 when v(xseq.timeout)=$&half rise=1 td=52n
+meas tran slow_code1 find v(code) at=20n
+meas tran slow_code2 find v(code) at=36n
+meas tran slow_code4 find v(code) at=67.9n
+meas tran slow_trk_up4 when v(trk)=$&half rise=1 td=52n
+let timeout_slow_ns = (slow_fire4 - slow_e4)*1e9
+* the fifth sampling edge is at 68 ns, just past the end of this run
+let track_slow_ns = (68e-9 - slow_trk_up4)*1e9
+let codes_slow_ok = abs(slow_code1 - 178) lt 0.5 and abs(slow_code2 - 77) lt 0.5 and abs(slow_code4 - 128) lt 0.5
+print timeout_slow_ns track_slow_ns codes_slow_ok slow_code1 slow_code2 slow_code4
 .endc
 .end

@@ -25,8 +25,8 @@ Xbz zero vss vdd vss sg13g2_buf_1
 * Plates with their DAC loads, every bottom plate at vmid
 Xdacp topp zero zero zero zero zero zero zero zero zero zero zero zero zero zero vref vmid vdd vss cdac
 Xdacn topn zero zero zero zero zero zero zero zero zero zero zero zero zero zero vref vmid vdd vss cdac
-Xcmpp topp vss cap_cmim w=1.6u l=1.6u
-Xcmpn topn vss cap_cmim w=1.6u l=1.6u
+Xcmpp topp vss cap_cmim w=2.35u l=2.35u
+Xcmpn topn vss cap_cmim w=2.35u l=2.35u
 Xdut topp topn sh pd vmid vdd vss short
 
 * Start from a full-scale sample

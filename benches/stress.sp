@@ -41,8 +41,8 @@ Xswp inp topp trk pd vdd vss bootstrap
 Xswn inn topn trk pd vdd vss bootstrap
 Xdacp topp zero zero zero zero zero zero zero zero zero zero zero zero zero zero vref vmid vdd vss cdac
 Xdacn topn zero zero zero zero zero zero zero zero zero zero zero zero zero zero vref vmid vdd vss cdac
-Xcmpp topp vss cap_cmim w=1.6u l=1.6u $ comparator input
-Xcmpn topn vss cap_cmim w=1.6u l=1.6u
+Xcmpp topp vss cap_cmim w=2.35u l=2.35u $ comparator input
+Xcmpn topn vss cap_cmim w=2.35u l=2.35u
 Xsh topp topn sh pd vmid vdd vss short
 
 .option method=gear reltol=1e-4
@@ -97,6 +97,9 @@ let peak = max(peak, vecmax(abs(v(pd) - 0)))
 let peak = max(peak, vecmax(abs(v(pd) - v(xswp.pn))))
 let peak = max(peak, vecmax(abs(0 - v(xswp.pn))))
 let peak = max(peak, vecmax(abs(v(xswp.cbot) - v(xswp.ctop))))
+let peak = max(peak, vecmax(abs(v(pd) - v(xswp.xg))))
+let peak = max(peak, vecmax(abs(0 - v(xswp.xg))))
+let peak = max(peak, vecmax(abs(0 - v(xswp.vsw))))
 let peak = max(peak, vecmax(abs(v(trk) - v(xswn.trkb))))
 let peak = max(peak, vecmax(abs(0 - v(xswn.trkb))))
 let peak = max(peak, vecmax(abs(v(vdd) - v(xswn.trkb))))
@@ -128,6 +131,9 @@ let peak = max(peak, vecmax(abs(v(xswn.ctop) - v(xswn.pn))))
 let peak = max(peak, vecmax(abs(v(pd) - v(xswn.pn))))
 let peak = max(peak, vecmax(abs(0 - v(xswn.pn))))
 let peak = max(peak, vecmax(abs(v(xswn.cbot) - v(xswn.ctop))))
+let peak = max(peak, vecmax(abs(v(pd) - v(xswn.xg))))
+let peak = max(peak, vecmax(abs(0 - v(xswn.xg))))
+let peak = max(peak, vecmax(abs(0 - v(xswn.vsw))))
 let peak = max(peak, vecmax(abs(v(sh) - 0)))
 let peak = max(peak, vecmax(abs(v(sh) - v(xsh.shb))))
 let peak = max(peak, vecmax(abs(0 - v(xsh.shb))))

@@ -92,3 +92,43 @@ A second reading of the plan and the specification found four more cases. Each i
      - serious
      - The short's boost capacitor is lifted from vss to vmid, so its gate ends near vmid plus vdd whatever the sample. The stress bench closes the short on full-scale samples of both polarities.
      - stress at ff_hot (row ``stress``).
+
+Review of the revised plan
+--------------------------
+
+The first cut's measurements changed the timing plan and its budgets, and the revised plan was reviewed again by arithmetic and small behavioural runs. Each finding below is covered in this project as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - A 500 ps cycle for a 20 mV residue left 225 ps for at least five loop gates, which took about 0.6 ns at ss_hot in the first cut. The eighth decision would land at 6.7 ns and the 5.9 ns timeout would force every conversion.
+     - serious
+     - The cycle is budgeted as the comparator (at most 275 ps for 20 mV) plus the loop gates (at most 400 ps at ss_hot), 675 ps, and the next bit cell is armed from the present cell's capture.
+     - sequencer_timing prints ``cycle_ps`` and ``loop_ps`` at every corner; convert, sine_low and sine_high print ``eighth_ns_max``, ``eighth_ns_p95`` and ``forced_fraction`` at every corner.
+   * - RV2
+     - Scaling the trim units keeps the 2.2 to 1 spread of reach and step over the corners, so a 1.1 mV step at tt leaves about 21 mV of reach at ss_cold, and the two corner aims exclude each other.
+     - serious
+     - The trim is aimed at a reach of at least 26 mV at ss_cold and a step of at most 1.9 mV at ff_hot, with the expected dp and dn wire loads in the schematic. Narrowing the spread is preferred to resizing.
+     - trim at all four corners (rows ``trim_span`` and ``trim_step``), and ``comparator:spec:trim_span`` on the drawn comparator, which is pending until the layout exists.
+   * - RV3
+     - Switch, comparator and short put about 29 fF on each top plate, 2 units at the bcs corner, so the range is 0.992 and a full-scale sine clips.
+     - serious
+     - Cp is counted in fF block by block at bcs and held between 0.62 and 1.26 units by the unit size and the switch and short sizes. The comparator's input stays at 8.6 fF.
+     - dac_gain prints ``range_fraction`` and ``cp_units`` at every corner, and sine_low prints ``range_fraction`` (row ``range``).
+   * - RV4
+     - With xtrtol restored a sine run still costs about 25 to 27 CPU-minutes, and CI would hold about 25 µs of converter time once the mismatch row and a model fault are added.
+     - serious
+     - Every converter run stays within 30 CPU-minutes and CI within 60 minutes on 8 cores, counted bench by bench. The mismatch row uses 3 samples of convert, and the model-moving fault will be aimed at a short model bench.
+     - The duration that .ci/run prints and the CPU minutes of each converter run, reported at each landing.
+   * - RV5
+     - The model's terms left out codes forced by the timeout, so at 5 % forced conversions it would read about 1.2 dB high.
+     - serious
+     - The model must hold the conversion time and force bits exactly as the logic does, and print its forced fraction beside the transistors'.
+     - Not built yet. The model stands in signoff/pending (``model``) with that rule. The transistor benches already print ``forced_fraction``.

@@ -2,10 +2,12 @@
 .subckt cdac top d6 d5 d4 d3 d2 d1 d0 u6 u5 u4 u3 u2 u1 u0 vref vmid vdd vss
 
 * Unit array
-* The 127 units sit on an 8 x 16 grid in the order below, one row per line,
-* digit k marking a unit of weight 2^k. Every weight except the single LSB
-* unit is placed in point-symmetric pairs about the grid centre. The site
-* marked '.' is left empty because the array has no dummy unit.
+* The unit is 3.2 um square (about 16 fF). A 4 um unit brought the range into 0.998 to
+* 1.003 but slowed tracking past what the DC staircase at 125 MS/s allows, so the range
+* stays short of 1.6 V by the top-plate parasitic (about 1.8 units).
+* The 127 units sit on an 8 x 16 grid in the order below, one row per line, digit k
+* marking a unit of weight 2^k. Every weight except the single LSB unit is placed in
+* point-symmetric pairs about the grid centre. The site marked '.' is left empty.
 * 6556346665546666
 * 6665635566466665
 * 5446666236562556
@@ -143,7 +145,7 @@ Xc5_31 top b5 cap_cmim w=3.2u l=3.2u
 Xc6_63 top b6 cap_cmim w=3.2u l=3.2u
 
 * Top-plate wiring estimate
-Xw1 top vss cparasitic c=1.5f
+Xw1 top vss cparasitic c=1.5f $ top-plate routing of the 3.2 um array
 
 * Weight 64 drivers
 * Every stage favours the edge that starts a step, while the reset edges stay strong
@@ -174,66 +176,66 @@ Xk6d vmid dp6 cap_cmim w=3u l=3u
 Xk6u vmid ub6 cap_cmim w=3u l=3u
 
 * Weight 32
-* Pairs of the lower weights are 3 um per unit, because the plates they hold are kicked
+* Pairs of the lower weights are 4.5 um per unit, because the plates they hold are kicked
 * by every larger step and recover through them.
-Xd5n dn5 d5 vss vss sg13_lv_nmos w=3u l=0.13u
-Xd5p dn5 d5 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-Xu5n un5 u5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-Xu5p un5 u5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xd5n dn5 d5 vss vss sg13_lv_nmos w=3.9u l=0.13u
+Xd5p dn5 d5 vdd vdd sg13_lv_pmos w=7.8u l=0.13u ng=3
+Xu5n un5 u5 vss vss sg13_lv_nmos w=5.2u l=0.13u ng=3
+Xu5p un5 u5 vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=3
 Xs5g b5 d5 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 Xs5r b5 un5 vref vref sg13_lv_pmos w=64u l=0.13u ng=16
-Xs5m b5 dn5 m5 vss sg13_lv_nmos w=96u l=0.2u ng=24 $ L=0.2 has the lowest on-resistance at a 0.4 V source
-Xs5q m5 un5 vmid vss sg13_lv_nmos w=96u l=0.2u ng=24
+Xs5m b5 dn5 m5 vss sg13_lv_nmos w=144u l=0.2u ng=36 $ L=0.2 has the lowest on-resistance at a 0.4 V source
+Xs5q m5 un5 vmid vss sg13_lv_nmos w=144u l=0.2u ng=36
 
 * Weight 16
-Xd4n dn4 d4 vss vss sg13_lv_nmos w=1.5u l=0.13u
-Xd4p dn4 d4 vdd vdd sg13_lv_pmos w=3u l=0.13u
-Xu4n un4 u4 vss vss sg13_lv_nmos w=2u l=0.13u
-Xu4p un4 u4 vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xd4n dn4 d4 vss vss sg13_lv_nmos w=2u l=0.13u
+Xd4p dn4 d4 vdd vdd sg13_lv_pmos w=3.9u l=0.13u
+Xu4n un4 u4 vss vss sg13_lv_nmos w=2.6u l=0.13u
+Xu4p un4 u4 vdd vdd sg13_lv_pmos w=5.2u l=0.13u
 Xs4g b4 d4 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 Xs4r b4 un4 vref vref sg13_lv_pmos w=32u l=0.13u ng=8
-Xs4m b4 dn4 m4 vss sg13_lv_nmos w=48u l=0.2u ng=12
-Xs4q m4 un4 vmid vss sg13_lv_nmos w=48u l=0.2u ng=12
+Xs4m b4 dn4 m4 vss sg13_lv_nmos w=72u l=0.2u ng=18
+Xs4q m4 un4 vmid vss sg13_lv_nmos w=72u l=0.2u ng=18
 
 * Weight 8
-Xd3n dn3 d3 vss vss sg13_lv_nmos w=0.8u l=0.13u
-Xd3p dn3 d3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-Xu3n un3 u3 vss vss sg13_lv_nmos w=1u l=0.13u
-Xu3p un3 u3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xd3n dn3 d3 vss vss sg13_lv_nmos w=1u l=0.13u
+Xd3p dn3 d3 vdd vdd sg13_lv_pmos w=2.1u l=0.13u
+Xu3n un3 u3 vss vss sg13_lv_nmos w=1.3u l=0.13u
+Xu3p un3 u3 vdd vdd sg13_lv_pmos w=2.6u l=0.13u
 Xs3g b3 d3 vss vss sg13_lv_nmos w=3u l=0.13u
 Xs3r b3 un3 vref vref sg13_lv_pmos w=16u l=0.13u ng=4
-Xs3m b3 dn3 m3 vss sg13_lv_nmos w=24u l=0.2u ng=6
-Xs3q m3 un3 vmid vss sg13_lv_nmos w=24u l=0.2u ng=6
+Xs3m b3 dn3 m3 vss sg13_lv_nmos w=36u l=0.2u ng=9
+Xs3q m3 un3 vmid vss sg13_lv_nmos w=36u l=0.2u ng=9
 
 * Weight 4
-Xd2n dn2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xd2p dn2 d2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-Xu2n un2 u2 vss vss sg13_lv_nmos w=0.6u l=0.13u
-Xu2p un2 u2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+Xd2n dn2 d2 vss vss sg13_lv_nmos w=0.7u l=0.13u
+Xd2p dn2 d2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+Xu2n un2 u2 vss vss sg13_lv_nmos w=0.8u l=0.13u
+Xu2p un2 u2 vdd vdd sg13_lv_pmos w=0.7u l=0.13u
 Xs2g b2 d2 vss vss sg13_lv_nmos w=1.5u l=0.13u
 Xs2r b2 un2 vref vref sg13_lv_pmos w=8u l=0.13u ng=2
-Xs2m b2 dn2 m2 vss sg13_lv_nmos w=12u l=0.2u ng=3
-Xs2q m2 un2 vmid vss sg13_lv_nmos w=12u l=0.2u ng=3
+Xs2m b2 dn2 m2 vss sg13_lv_nmos w=18u l=0.2u ng=4
+Xs2q m2 un2 vmid vss sg13_lv_nmos w=18u l=0.2u ng=4
 
 * Weight 2
-Xd1n dn1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xd1p dn1 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xu1n un1 u1 vss vss sg13_lv_nmos w=0.4u l=0.13u
-Xu1p un1 u1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+Xd1n dn1 d1 vss vss sg13_lv_nmos w=0.4u l=0.13u
+Xd1p dn1 d1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+Xu1n un1 u1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xu1p un1 u1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 Xs1g b1 d1 vss vss sg13_lv_nmos w=0.8u l=0.13u
 Xs1r b1 un1 vref vref sg13_lv_pmos w=4u l=0.13u
-Xs1m b1 dn1 m1 vss sg13_lv_nmos w=6u l=0.2u ng=2
-Xs1q m1 un1 vmid vss sg13_lv_nmos w=6u l=0.2u ng=2
+Xs1m b1 dn1 m1 vss sg13_lv_nmos w=9u l=0.2u ng=3
+Xs1q m1 un1 vmid vss sg13_lv_nmos w=9u l=0.2u ng=3
 
 * Weight 1
-Xd0n dn0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xd0p dn0 d0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xu0n un0 u0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xu0p un0 u0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+Xd0n dn0 d0 vss vss sg13_lv_nmos w=0.4u l=0.13u
+Xd0p dn0 d0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+Xu0n un0 u0 vss vss sg13_lv_nmos w=0.4u l=0.13u
+Xu0p un0 u0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 Xs0g b0 d0 vss vss sg13_lv_nmos w=0.4u l=0.13u
 Xs0r b0 un0 vref vref sg13_lv_pmos w=2u l=0.13u
-Xs0m b0 dn0 m0 vss sg13_lv_nmos w=3u l=0.2u
-Xs0q m0 un0 vmid vss sg13_lv_nmos w=3u l=0.2u
+Xs0m b0 dn0 m0 vss sg13_lv_nmos w=4.5u l=0.2u
+Xs0q m0 un0 vmid vss sg13_lv_nmos w=4.5u l=0.2u
 
 * Reference decoupling, half of the channel's own
 * Kept at 2 pF on each. Behind the 5 ohm and 50 ohm sources a larger cap only turns

@@ -2,31 +2,32 @@
 .subckt comparator inp inn clkc outp outn t5 t4 t3 t2 t1 t0 vdd vss
 
 * clocked tail and input pair
-xtail tail clkc vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ triode switch, drops about 40 mV at tt
-xinp dp inp tail vss sg13_lv_nmos w=8u l=0.3u ng=4 $ L=0.3 for low Vth at 0.6 V, W*L for 3.6 mV pair sigma
-xinn dn inn tail vss sg13_lv_nmos w=8u l=0.3u ng=4 $ matched to xinp
+xtail tail clkc vss vss sg13_lv_nmos w=10u l=0.2u ng=2 $ L=0.2 limits the current at ff_hot, which narrows the trim spread
+xinp dp inp tail vss sg13_lv_nmos w=7.8u l=0.3u ng=4 $ L=0.3 for low Vth at 0.6 V, W*L for 3.6 mV pair sigma, W for 8.5 fF input
+xinn dn inn tail vss sg13_lv_nmos w=7.8u l=0.3u ng=4 $ matched to xinp
 
 * cross-coupled latch
-xlnp lp ln dp vss sg13_lv_nmos w=2u l=0.2u ng=1 $ L=0.2 lowers Vth for regeneration at 1.08 V
-xlnn ln lp dn vss sg13_lv_nmos w=2u l=0.2u ng=1 $ matched to xlnp
-xlpp lp ln vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ short L gives the best gm/C near threshold
-xlpn ln lp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ matched to xlpp
+xlnp lp ln dp vss sg13_lv_nmos w=1.5u l=0.2u ng=1 $ L=0.2 lowers Vth for regeneration at 1.08 V
+xlnn ln lp dn vss sg13_lv_nmos w=1.5u l=0.2u ng=1 $ matched to xlnp
+xlpp lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ short L gives the best gm/C near threshold
+xlpn ln lp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matched to xlpp
 
 * reset
-xrlp lp clkc vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ with the equalizers, resets in 0.25 ns at ss
+xrlp lp clkc vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ with the equalizers, resets in 0.3 ns at ss
 xrln ln clkc vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xrdp dp clkc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ restores the 40 fF integration node
-xrdn dn clkc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xrdp dp clkc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ restores the 36 fF integration node
+xrdn dn clkc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xelp lp clkc ln vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ equalizer, clears the last decision's imbalance
 xedp dp clkc dn vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ equalizer
 
 * output inverters
-* The switching point is kept below the latch's metastable level (0.48 V at ss_hot, 0.61 V at
-* ff_hot), so a metastable latch leaves both outputs low.
-xonp outp lp vss vss sg13_lv_nmos w=2u l=0.2u ng=1 $ low-Vth pull-down sets the low switching point
-xopp outp lp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak pull-up, drives 20 fF once the latch has resolved
-xonn outn ln vss vss sg13_lv_nmos w=2u l=0.2u ng=1
-xopn outn ln vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* Each inverter is kept about twice as strong in its NMOS, against its PMOS, as the latch
+* inverter, so it switches below the latch's metastable level (0.51 V at ss, 0.66 V at ff_hot)
+* and a latch that hangs leaves both outputs low.
+xonp outp lp vss vss sg13_lv_nmos w=2.3u l=0.2u ng=1 $ low-Vth pull-down sets the low switching point
+xopp outp lp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ drives the sequencer's 20 fF
+xonn outn ln vss vss sg13_lv_nmos w=2.3u l=0.2u ng=1
+xopn outn ln vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 
 * trim drivers
 * Every trim capacitor sees about the same driver resistance times capacitance (a few ps), so the
@@ -71,12 +72,13 @@ xc0n t0 dn t0 vss sg13_lv_nmos w=0.15u l=0.2u ng=1
 * load capacitors
 * Minimum-L MOS capacitors, always on, set the trim step. Their Vth is higher than the trim
 * capacitors', so they lose more capacitance at ss_cold and narrow the step's spread over corners.
-xbkp vss dp vss vss sg13_lv_nmos w=6.3u l=0.13u ng=42
-xbkn vss dn vss vss sg13_lv_nmos w=6.3u l=0.13u ng=42
+xbkp vss dp vss vss sg13_lv_nmos w=5.1u l=0.13u ng=34
+xbkn vss dn vss vss sg13_lv_nmos w=5.1u l=0.13u ng=34
 
 * wire loads
-xwdp dp vss cparasitic c=1f
-xwdn dn vss cparasitic c=1f
+* dp and dn run along the 97 gate fingers of their trim and load arrays, about 25 um of strap.
+xwdp dp vss cparasitic c=2f
+xwdn dn vss cparasitic c=2f
 xwlp lp vss cparasitic c=1f
 xwln ln vss cparasitic c=1f
 

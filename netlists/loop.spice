@@ -1,35 +1,31 @@
 * Comparator clock loop
 
-.subckt loop outp outn go clkc hold vdd vss
+.subckt loop outp outn go clkc phase phase_b eval vdd vss
 
-* detect comparator reset
-Xidle_p1 idle_m outp vdd vdd sg13_lv_pmos w=3.0u l=0.13u $ series pair, sized for a fast rise into five gates
-Xidle_p2 idle outn idle_m vdd sg13_lv_pmos w=3.0u l=0.13u
-Xidle_n1 idle outp vss vss sg13_lv_nmos w=1.0u l=0.13u
-Xidle_n2 idle outn vss vss sg13_lv_nmos w=1.0u l=0.13u
+* detect a decision
+* The strong pull-downs set a low switching point, so a rising comparator output is seen early.
+Xidle_p1 idle_m outp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+Xidle_p2 idle outn idle_m vdd sg13_lv_pmos w=5u l=0.13u ng=2
+Xidle_n1 idle outp vss vss sg13_lv_nmos w=2.5u l=0.13u
+Xidle_n2 idle outn vss vss sg13_lv_nmos w=2.5u l=0.13u
 
-* delay the rising edge so the next cell arms before the comparator fires again
-Xdly1_p dly_b idle vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xdly1_n dly_b idle vss vss sg13_lv_nmos w=0.15u l=0.13u
-Xdly2_p idle_d dly_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xdly2_n idle_d dly_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* fire when enabled, idle and armed
-Xfire_p1 clkc_b go vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Xfire_p2 clkc_b idle vdd vdd sg13_lv_pmos w=2.0u l=0.13u $ fast fall of clkc after a decision
-Xfire_p3 clkc_b idle_d vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Xfire_n1 clkc_b idle_d fire_m1 vss sg13_lv_nmos w=2.0u l=0.13u
-Xfire_n2 fire_m1 idle fire_m2 vss sg13_lv_nmos w=2.0u l=0.13u
-Xfire_n3 fire_m2 go vss vss sg13_lv_nmos w=2.0u l=0.13u
+* fire once the outputs are idle and the conversion runs
+Xfire_p1 fire_b idle vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+Xfire_p2 fire_b go vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xfire_n1 fire_b idle fire_m vss sg13_lv_nmos w=5u l=0.13u ng=2
+Xfire_n2 fire_m go vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 
 * drive comparator clock
-Xclk_p clkc clkc_b vdd vdd sg13_lv_pmos w=3.0u l=0.13u $ 10 fF comparator gate plus wiring
-Xclk_n clkc clkc_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xclk_p clkc fire_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ 25 fF of comparator gates and wiring
+Xclk_n clkc fire_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 
-* allow arming only in comparator reset
-Xhold_p1 hold clkc_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xhold_p2 hold idle vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xhold_n1 hold idle hold_m vss sg13_lv_nmos w=0.6u l=0.13u
-Xhold_n2 hold_m clkc_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+* drive arm phase and capture footer
+* A buffered copy keeps the arm and footer load off clkc. The footer closes every capture
+* stack while the comparator resets, so a cell armed in that phase never sees the old decision.
+Xcopy_p phase_b clkc vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+Xcopy_n phase_b clkc vss vss sg13_lv_nmos w=0.8u l=0.13u
+Xphase_p phase phase_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+Xphase_n phase phase_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xfooter eval phase vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ shared by all eight cells, one stack conducts at a time
 
 .ends loop

@@ -3,12 +3,12 @@
 .subckt regbit d ld ld_b q vdd vss
 
 * pass data while loading
-Xpass_n m ld d vss sg13_lv_nmos w=0.5u l=0.13u
-Xpass_p m ld_b d vdd sg13_lv_pmos w=0.5u l=0.13u
+Xpass_n m ld d vss sg13_lv_nmos w=0.8u l=0.13u
+Xpass_p m ld_b d vdd sg13_lv_pmos w=1.5u l=0.13u $ carries the rising edge, which the NMOS passes poorly at ss_cold
 
 * drive output
-Xout_p q m vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ 10 fF output load
-Xout_n q m vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xout_p q m vdd vdd sg13_lv_pmos w=2u l=0.13u $ settles a 10 fF output load well inside the load window
+Xout_n q m vss vss sg13_lv_nmos w=1u l=0.13u
 
 * hold for a full 62.5 MS/s period
 Xkeep_p m q vdd vdd sg13_lv_pmos w=0.15u l=1u $ weak so the pass gate overwrites it
@@ -16,25 +16,51 @@ Xkeep_n m q vss vss sg13_lv_nmos w=0.15u l=1u
 
 .ends regbit
 
-.subckt register bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cal_done fin strobe_b
+.subckt regform above_p above_n xn d vdd vss
+
+* invert the code bit, (above_p or above_n) nand xn
+* Hand-sized because the kit o21ai_1 pulls up through two 1.12 um PMOS in series, too weak
+* to load the register within its window at ss_cold.
+Xup_p1 up_m above_p vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+Xup_p2 d above_n up_m vdd sg13_lv_pmos w=2.5u l=0.13u
+Xup_p3 d xn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+Xdn_n1 d xn dn_m vss sg13_lv_nmos w=1u l=0.13u
+Xdn_n2 dn_m above_p vss vss sg13_lv_nmos w=1u l=0.13u
+Xdn_n3 dn_m above_n vss vss sg13_lv_nmos w=1u l=0.13u
+
+.ends regform
+
+.subckt register bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1
++ xn6 xn5 xn4 xn3 xn2 xn1 xn0 cal_done sample sample_b ld ld_b strobe_b
 + code7 code6 code5 code4 code3 code2 code1 code0 ready vdd vss
 
-* load between the end of conversion and strobe
-Xld_b ld_b fin strobe_b vdd vss sg13g2_nand2_1
-Xld ld ld_b vdd vss sg13g2_inv_1
+* form each code bit, forcing a timed-out conversion
+* A bit reads 1 if its cell stored p, or if it is the pending cell (the cell above has
+* stored and this one has not). Cells below the pending one read 0.
+Xform6 bp7 bn7 xn6 d6 vdd vss regform
+Xform5 bp6 bn6 xn5 d5 vdd vss regform
+Xform4 bp5 bn5 xn4 d4 vdd vss regform
+Xform3 bp4 bn4 xn3 d3 vdd vss regform
+Xform2 bp3 bn3 xn2 d2 vdd vss regform
+Xform1 bp2 bn2 xn1 d1 vdd vss regform
+Xform0 bp1 bn1 xn0 d0 vdd vss regform
 
-* store inverted decisions, so an undecided bit reads as 1
+* store the bits, the MSB straight from its cell
 Xbit7 bn7 ld ld_b code7 vdd vss regbit
-Xbit6 bn6 ld ld_b code6 vdd vss regbit
-Xbit5 bn5 ld ld_b code5 vdd vss regbit
-Xbit4 bn4 ld ld_b code4 vdd vss regbit
-Xbit3 bn3 ld ld_b code3 vdd vss regbit
-Xbit2 bn2 ld ld_b code2 vdd vss regbit
-Xbit1 bn1 ld ld_b code1 vdd vss regbit
-Xbit0 bn0 ld ld_b code0 vdd vss regbit
+Xbit6 d6 ld ld_b code6 vdd vss regbit
+Xbit5 d5 ld ld_b code5 vdd vss regbit
+Xbit4 d4 ld ld_b code4 vdd vss regbit
+Xbit3 d3 ld ld_b code3 vdd vss regbit
+Xbit2 d2 ld ld_b code2 vdd vss regbit
+Xbit1 d1 ld ld_b code1 vdd vss regbit
+Xbit0 d0 ld ld_b code0 vdd vss regbit
 
-* sample cal_done in the same window and gate ready with strobe
-Xcal cal_done ld ld_b cal_low vdd vss regbit
-Xready ready strobe_b cal_low vdd vss sg13g2_nor2_1
+* hold cal_done from the sampling edge, then carry it with the code
+Xcal_edge cal_done sample sample_b cal_edge_b vdd vss regbit
+Xcal_code cal_edge_b ld ld_b cal_valid vdd vss regbit
+
+* ready only for a conversion that started with cal_done high
+Xcal_valid_b cal_valid_b cal_valid vdd vss sg13g2_inv_1
+Xready ready strobe_b cal_valid_b vdd vss sg13g2_nor2_2
 
 .ends register

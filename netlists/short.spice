@@ -23,10 +23,10 @@ Xgc gate vdd gn vss sg13_lv_nmos w=2u l=0.13u
 Xgl gn shb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * Plate switch
-Xsw topp gate topn vss sg13_lv_nmos w=8u l=0.13u ng=4 $ 5 fF per plate, settles in 2.4 ns at tt
+Xsw topp gate topn vss sg13_lv_nmos w=7.5u l=0.13u ng=4 $ widest that keeps 5 fF per plate at ff_hot
 
 * Power-down clamps
-Xkp topp pd vss vss sg13_lv_nmos w=0.15u l=1u $ long channel for low leakage and 0.1 fF
-Xkn topn pd vss vss sg13_lv_nmos w=0.15u l=1u
+Xkp topp pd vss vss sg13_lv_nmos w=0.15u l=0.5u $ empties 3.4 pF from 1 V within 400 ns at ss_hot
+Xkn topn pd vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 .ends short

@@ -1,61 +1,96 @@
 * Conversion timing
 
-.subckt timing clk speed pd cal xp0 xn0 conv fin trk sh go rst rst_b strobe strobe_b vdd vss
+.subckt timing clk speed pd cal xp7 xn7 xp0 xn0 trk sample sample_b sh go rst_b ld ld_b strobe strobe_b timeout vdd vss
 
-* gate the clock off in power-down
-* The clock keeps running to a sleeping lane, so every gate behind this one must stay still.
-Xpd_b pd_b pd vdd vss sg13g2_inv_1
-Xclk_on clk_on clk pd_b vdd vss sg13g2_and2_1
+* allow one conversion per tracking phase
+* Every gate that sees clk also sees pd or a net held by pd, so nothing behind it moves in power-down.
+Xperm_b perm_b perm track vdd vss sg13g2_nor2_1
+Xperm perm perm_b conv pd vdd vss sg13g2_nor3_1
 
-* delay the clock for the set window
-Xclk_dp clk_late_b clk_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xclk_dn clk_late_b clk_on vss vss sg13_lv_nmos w=0.15u l=1.5u $ slow pull-down opens a set window of about 250 ps
+* start at the clock edge, stop when bit 0 is stored or the timeout fires
+* A calibration conversion stops once the MSB is stored, because only that decision is a vote
+* and the DAC then leaves the shorted plates early in the period.
+Xstart conv_b clk perm conv vdd vss sg13g2_a21oi_2
+Xundecided_0 undecided_0 xp0 xn0 vdd vss sg13g2_and2_1
+Xundecided_7 undecided_7 xp7 xn7 vdd vss sg13g2_and2_1
+Xdone done cal_b undecided_7 undecided_0 vdd vss sg13g2_o21ai_1
+Xstate conv conv_b done timeout pd vdd vss sg13g2_nor4_1
 
-* hold conversion state, set in the window after clk rises, cleared by the end or power-down
-Xstate_b conv_b clk_on clk_late_b conv vdd vss sg13g2_a21oi_2
-Xstate conv conv_b fin_d pd vdd vss sg13g2_nor3_1
-
-* end on bit 0 stored or timeout
-Xfin fin xp0 xn0 tmo_b vdd vss sg13g2_nand3_1
-* delay the end so the register settles before strobe
-Xfin_dp fin_n fin vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xfin_dn fin_n fin vss vss sg13_lv_nmos w=0.15u l=0.3u $ slow fall gives the register about 120 ps
-Xfin_d2 fin_d fin_n vdd vss sg13g2_inv_1
-
-* time out a set delay after clk falls, speed 0 adds the second capacitor
-* Starting the RC at the falling clock edge ties the timeout to the period, so only the short
-* delay after the edge spreads over the corners.
-Xtmo_go late clk_on conv_b vdd vss sg13g2_nor2_1
-Xtmo_r late tm vss rhigh w=0.5e-6 l=6.0e-6 m=1 b=0 $ about 1.6 ns to the detector threshold at tt
-Xtmo_c1 tm vss cap_cmim w=7e-6 l=7e-6 $ about 75 fF, speed 1 value
-Xspeed_b speed_b speed vdd vss sg13g2_inv_1
-Xtmo_sw tm speed_b tm2 vss sg13_lv_nmos w=1.0u l=0.13u
-Xtmo_c2 tm2 vss cap_cmim w=7e-6 l=7e-6
-Xtmo_gnd tm2 speed vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeps the unused capacitor driven
-Xtmo_clr tm conv_b vss vss sg13_lv_nmos w=1.0u l=0.13u
-Xtmo_dp tmo_b tm vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ small and long to limit crowbar current on the slow ramp
-Xtmo_dn tmo_b tm vss vss sg13_lv_nmos w=0.15u l=0.5u
-
-* strobe and track
-Xstrobe strobe conv pd vdd vss sg13g2_nor2_1
-Xstrobe_b strobe_b strobe vdd vss sg13g2_inv_1
-* open the sampling switch straight from the clock edge
-Xtrk trk clk_on clk_late_b strobe_b vdd vss sg13g2_a21oi_1
-
-* reset bit cells during tracking and power-down
-Xrst_b rst_b trk pd vdd vss sg13g2_nor2_1
-Xrst rst rst_b vdd vss sg13g2_inv_1
-
-* short the plates in calibration, between trk falling and the end
+* enable the loop, after the calibration delay in calibration
 Xcal_b cal_b cal pd vdd vss sg13g2_nor2_1
-* Hold the short open in power-down, where the search keeps cal high
-Xsh sh cal_b trk fin_d pd vdd vss sg13g2_nor4_1
-
-* hold the first comparison for the calibration delay
-Xcal_r conv tc vss rhigh w=0.5e-6 l=10e-6 m=1 b=0 $ about 25 kohm
+Xcal_run cal_run conv_b cal_b vdd vss sg13g2_nor2_1
+Xcal_r cal_run tc vss rhigh w=0.5e-6 l=3.5e-6 m=1 b=0 $ short enough for the MSB limit in calibration at tt
 Xcal_c tc vss cap_cmim w=7e-6 l=7e-6
-Xcal_clr tc conv_b vss vss sg13_lv_nmos w=1.0u l=0.13u
+Xcal_clr tc conv_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xwait wait cal_b tc vdd vss sg13g2_nor2_1
-Xgo go conv_b wait vdd vss sg13g2_nor2_2
+
+* run the loop while converting
+* The timeout stops the loop at once, so no late decision reaches the register while it loads.
+Xgo_p1 go_m1 wait vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fast start of the first comparison
+Xgo_p2 go_m2 timeout go_m1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xgo_p3 go conv_b go_m2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xgo_n1 go wait vss vss sg13_lv_nmos w=1u l=0.13u
+Xgo_n2 go timeout vss vss sg13_lv_nmos w=1u l=0.13u
+Xgo_n3 go conv_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* time out a fixed delay after the falling clock edge
+* The half period sets most of the timeout, so only this chain spreads over the corners.
+* At 62.5 MS/s the falling edge moves with the period, which is how speed selects the timeout.
+Xclk_low clk_low clk pd vdd vss sg13g2_nor2_1
+Xtmo_1 tmo_1 clk_low vdd vss sg13g2_dlygate4sd3_1
+Xtmo_2 tmo_2 tmo_1 vdd vss sg13g2_dlygate4sd2_1
+Xtmo_b tmo_b tmo_2 vdd vss sg13g2_inv_1
+* clk masks the chain output, which is still high for a while after the next rising edge
+Xtimeout timeout tmo_b conv_b clk vdd vss sg13g2_nor3_2
+
+* load the register once the conversion has ended and clk is low
+Xend_p1 end_m1 pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ series stack sized for a fast end of conversion
+Xend_p2 end_m2 clk end_m1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xend_p3 end conv end_m2 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xend_n1 end pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xend_n2 end clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xend_n3 end conv vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xend_dly end_dly end vdd vss sg13g2_dlygate4sd2_1
+Xend_dly_b end_dly_b end_dly vdd vss sg13g2_inv_1
+Xld_b ld_b end end_dly_b vdd vss sg13g2_nand2_2
+Xld ld ld_b vdd vss sg13g2_inv_2
+
+* track once the register has closed
+* end_dly_b is held high in power-down through end, so track needs no pd input
+Xtrack track clk end_dly_b vdd vss sg13g2_nor2_2
+
+* reset bit cells while tracking and in power-down
+Xrst_b rst_b track pd vdd vss sg13g2_nor2_2
+
+* hold the plates shorted through calibration once the first conversion has sampled them
+* The first register load after a tracking phase sets primed, so the plates carry the
+* input's common mode before the short closes, and stay shorted across every later
+* calibration conversion. The short then settles over whole periods instead of a
+* calibration delay. The register also loads once as clk first falls after power-down,
+* before any tracking, which is why the tracking phase is remembered first.
+Xseen_b seen_b seen trk vdd vss sg13g2_nor2_1
+Xseen seen seen_b pd vdd vss sg13g2_nor2_1
+Xprimed_b primed_b ld seen primed vdd vss sg13g2_a21oi_1
+Xprimed primed primed_b pd vdd vss sg13g2_nor2_1
+Xhold_b hold_b cal primed vdd vss sg13g2_nand2_1
+Xhold hold hold_b vdd vss sg13g2_inv_1
+
+* sample outside the hold, open the sampling switch straight from the clock
+* trk waits for sh to fall and sh waits for trk to fall, so the two never overlap.
+Xtrk trk clk end_dly_b hold sh vdd vss sg13g2_nor4_2
+
+* let the register sample cal_done while tracking, held or powered down
+* Sampling during the hold and in power-down clears a stale cal_done before the first
+* conversion that the register can flag as ready.
+Xsample_b sample_b trk hold pd vdd vss sg13g2_nor3_1
+Xsample sample sample_b vdd vss sg13g2_inv_1
+
+* strobe as the register closes, once its outputs have settled
+Xsettled settled end_dly_b vdd vss sg13g2_inv_1
+Xstrobe_b strobe_b settled clk_low vdd vss sg13g2_nand2_1
+Xstrobe strobe strobe_b vdd vss sg13g2_inv_2
+
+* short the plates while held
+Xsh sh hold_b trk pd vdd vss sg13g2_nor3_1
 
 .ends timing

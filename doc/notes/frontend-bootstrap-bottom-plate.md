@@ -13,3 +13,5 @@ Gating the bottom-plate pull-down from the gate-control node instead of from trk
 ## Fix
 
 The pull-down is gated by trkb again. The track inverter has a weak pull-down (0.3/0.3 um), so trkb falls slowly and the bottom plate stays at vss while the gate charges. The input device is 1/0.13 um. `peak_v` is 1.558 V at ff_hot.
+
+The input device is now 2/0.13 um and the track inverter pull-down 0.6/0.2 um, so that the gate rises in time at ss_cold (see the turn-on note). `peak_v` is 1.557 V at ff_hot with these sizes.

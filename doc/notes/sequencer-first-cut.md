@@ -1,5 +1,7 @@
 # Sequencer first cut
 
+This note records the first cut, which the netlists no longer hold. The present design and its figures are in sequencer-design.md.
+
 The group is one subcircuit, `sequencer`, built from five leaf cells: `timing`, `loop`, `bitcell` (8 placed), `arm` (7 placed) and `register` (with `regbit`). A conversion starts when the clock rises inside the set window of `timing`, which pulls trk low within one gate and enables the loop. The loop fires clkc whenever the comparator outputs are both low, the previous decision has been stored and the settling delay has passed. Each bit cell stores the first comparator output that arrives while its arm is set, and its arm is set only while clkc is low and both outputs are low, so a cell never sees the decision that armed it. When bit 0 is stored or the timeout fires, the register loads, strobe rises about 250 ps later, and trk rises and resets the bit cells after strobe.
 
 An undecided bit reads as 1, because the register stores bn and drives code = not bn.

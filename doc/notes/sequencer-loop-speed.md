@@ -12,4 +12,4 @@ With the real comparator and DAC, the loop took 730 to 980 ps a bit at tt (hand 
 
 ## Status
 
-With the faster bit-cell reset and DAC drivers, the convert bench met 2 LSB at tt at both speeds in the CI run of commit 76c635a (largest error 1 LSB). The loop itself was not made faster, so at tt the sine records still show codes whose last two decisions were forced by the timeout, and at ss_cold and ss_hot the code error reaches 3 to 127 LSB. An undecided bit reads as 1 in the register. The loop needs fewer stages between a decision and the next clkc, or a comparator that decides faster, before the conversion fits its timing table.
+The first cut's figures above come from hand runs of the whole converter. The loop was rebuilt with three gates each way between the comparator outputs and clkc, and the next cell is now armed from the capture of the cell above, with no delay line. With the comparator of this commit, benches/sequencer_timing.sp gives the loop-gate times listed in sequencer-loop-gates.md, still above the 400 ps allowed at ss_hot. Undecided bits are no longer read as 1 (see sequencer-design.md, forced codes).

@@ -11,3 +11,5 @@ cal_b was changed to NAND(cal, rst_b), where rst_b is low while tracking and in 
 ## Fix
 
 cal_b is back to NOR(cal, pd), and pd is a fourth input of the gate that drives sh (sg13g2_nor4_1), so sh is low in power-down without touching the calibration wait.
+
+The reworked timing cell keeps this gate: sh is a NOR4 of cal_b, trk, the end state and pd.

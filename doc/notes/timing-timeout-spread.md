@@ -7,3 +7,7 @@ The first timeout was an RC started by conv. Its delay ran from 3.2 ns at ff_hot
 ## Fix
 
 The RC now starts at the falling edge of clk while a conversion runs, so about 4 ns of the timeout comes from the clock itself and only the remaining 1.6 ns (3.2 ns at speed 0, where the second capacitor is switched in) spreads with the corner.
+
+## Second fix
+
+The RC after the falling edge still spread with the resistor, the capacitor and a slow ramp into an inverter, and its output had to be cleared at the next conversion. The timeout is now a chain of two kit delay gates (sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd2_1) from the falling edge of clk, masked by clk and by the conversion state. It spreads only with gate delay. The sequencer bench gave the figures in sequencer-design.md.

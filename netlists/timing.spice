@@ -35,11 +35,14 @@ Xgo_n3 go conv_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * time out a fixed delay after the falling clock edge
 * The half period sets most of the timeout, so only this chain spreads over the corners.
-* At 62.5 MS/s the falling edge moves with the period, which is how speed selects the timeout.
+* At 62.5 MS/s the falling edge is 4 ns later, and speed low adds two more delay gates,
+* which the longer tracking window leaves room for.
 Xclk_low clk_low clk pd vdd vss sg13g2_nor2_1
 Xtmo_1 tmo_1 clk_low vdd vss sg13g2_dlygate4sd3_1
 Xtmo_2 tmo_2 tmo_1 vdd vss sg13g2_dlygate4sd2_1
-Xtmo_b tmo_b tmo_2 vdd vss sg13g2_inv_1
+Xtmo_3 tmo_3 tmo_2 vdd vss sg13g2_dlygate4sd3_1
+Xtmo_4 tmo_4 tmo_3 vdd vss sg13g2_dlygate4sd3_1
+Xtmo_b tmo_b speed tmo_4 tmo_2 vdd vss sg13g2_o21ai_1
 * clk masks the chain output, which is still high for a while after the next rising edge
 Xtimeout timeout tmo_b conv_b clk vdd vss sg13g2_nor3_2
 

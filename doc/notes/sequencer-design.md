@@ -14,7 +14,7 @@ The conversion ends when bit 0 is stored (xp0 or xn0 falls) or the timeout fires
 
 ## Timeout and forced codes
 
-The timeout chain (sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd2_1) starts at the falling edge of clk, so the half period sets most of the timeout and only the chain spreads over the corners. At 62.5 MS/s the falling edge is 4 ns later, which is how the speed pin selects the timeout. The sequencer does not use the speed pin itself. The timeout fires only while a conversion runs, stops the loop at once and ends the conversion.
+The timeout chain (sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd2_1) starts at the falling edge of clk, so the half period sets most of the timeout and only the chain spreads over the corners. At 62.5 MS/s the falling edge is 4 ns later, and speed low passes the chain through two more delay gates (sg13g2_dlygate4sd3_1), which the 62.5 MS/s tracking window has room for. With speed high the chain output reaches the timeout gate through one o21ai gate, as fast as the inverter it replaced, because a later timeout at 125 MS/s would take the ss_hot tracking window below 1.8 ns. The timeout fires only while a conversion runs, stops the loop at once and ends the conversion.
 
 The register forms each bit from its own cell and the cell above, so a forced code needs no extra state.
 

@@ -11,3 +11,7 @@ The RC now starts at the falling edge of clk while a conversion runs, so about 4
 ## Second fix
 
 The RC after the falling edge still spread with the resistor, the capacitor and a slow ramp into an inverter, and its output had to be cleared at the next conversion. The timeout is now a chain of two kit delay gates (sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd2_1) from the falling edge of clk, masked by clk and by the conversion state. It spreads only with gate delay. The sequencer bench gave the figures in sequencer-design.md.
+
+## Later timeout tried
+
+At tt the chain fires at 4.77 ns, before the seventh decision at about 5.1 ns, so every conversion there is forced with bit 1 pending. One more delay gate in the chain (private copies of the sequencer, sequencer_timing at tt and ss_hot) moved the timeout to 4.89 ns (sg13g2_dlygate4sd1_1) or 4.94 ns (sg13g2_dlygate4sd2_1) at tt, but to 5.35 and 5.42 ns at ss_hot, where tracking fell to 1.75 and 1.68 ns against 1.8 ns. Neither reaches the seventh decision at tt, so the chain was kept, and speed low now adds two gates that only the 62.5 MS/s timeout sees.

@@ -7,8 +7,8 @@ Convert bench: wake-up, calibration and a DC staircase
 .param speed=1
 .param period={16n - 8n*speed}
 .param release={2.75*period}
-.param first={45.5*period}
-.param stop={62*period}
+.param first={46.5*period}
+.param stop={63*period}
 
 * Supplies, reference through 5 ohm and midpoint through 50 ohm
 vvdd vdd 0 {vdd}

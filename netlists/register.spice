@@ -56,8 +56,14 @@ Xbit1 d1 ld ld_b code1 vdd vss regbit
 Xbit0 d0 ld ld_b code0 vdd vss regbit
 
 * hold cal_done from the sampling edge, then carry it with the code
+* The flag is carried through one more conversion, because the first conversion after the
+* search ends may start tracking late in its period, after a slow last vote at ss. The gate
+* with cal_done clears the second stage in power-down, where the register may hold an old flag.
 Xcal_edge cal_done sample sample_b cal_edge_b vdd vss regbit
-Xcal_code cal_edge_b ld ld_b cal_valid vdd vss regbit
+Xcal_code cal_edge_b ld ld_b cal_first vdd vss regbit
+Xcal_gate cal_gate cal_first cal_done vdd vss sg13g2_and2_1
+Xcal_next cal_gate sample sample_b cal_next_b vdd vss regbit
+Xcal_valid cal_next_b ld ld_b cal_valid vdd vss regbit
 
 * ready only for a conversion that started with cal_done high
 Xcal_valid_b cal_valid_b cal_valid vdd vss sg13g2_inv_1

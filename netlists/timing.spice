@@ -16,20 +16,13 @@ Xundecided_7 undecided_7 xp7 xn7 vdd vss sg13g2_and2_1
 Xdone done cal_b undecided_7 undecided_0 vdd vss sg13g2_o21ai_1
 Xstate conv conv_b done timeout pd vdd vss sg13g2_nor4_1
 
-* enable the loop, after the calibration delay in calibration
+* decode calibration
 Xcal_b cal_b cal pd vdd vss sg13g2_nor2_1
-Xcal_run cal_run conv_b cal_b vdd vss sg13g2_nor2_1
-Xcal_r cal_run tc vss rhigh w=0.5e-6 l=3.5e-6 m=1 b=0 $ short enough for the MSB limit in calibration at tt
-Xcal_c tc vss cap_cmim w=7e-6 l=7e-6
-Xcal_clr tc conv_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xwait wait cal_b tc vdd vss sg13g2_nor2_1
 
 * run the loop while converting
 * The timeout stops the loop at once, so no late decision reaches the register while it loads.
-Xgo_p1 go_m1 wait vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fast start of the first comparison
-Xgo_p2 go_m2 timeout go_m1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xgo_p2 go_m2 timeout vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fast start of the first comparison
 Xgo_p3 go conv_b go_m2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xgo_n1 go wait vss vss sg13_lv_nmos w=1u l=0.13u
 Xgo_n2 go timeout vss vss sg13_lv_nmos w=1u l=0.13u
 Xgo_n3 go conv_b vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -68,8 +61,8 @@ Xrst_b rst_b track pd vdd vss sg13g2_nor2_2
 * hold the plates shorted through calibration once the first conversion has sampled them
 * The first register load after a tracking phase sets primed, so the plates carry the
 * input's common mode before the short closes, and stay shorted across every later
-* calibration conversion. The short then settles over whole periods instead of a
-* calibration delay. The register also loads once as clk first falls after power-down,
+* calibration conversion. The short then settles over whole periods, so the first
+* comparison needs no calibration delay. The register also loads once as clk first falls after power-down,
 * before any tracking, which is why the tracking phase is remembered first.
 Xseen_b seen_b seen trk vdd vss sg13g2_nor2_1
 Xseen seen seen_b pd vdd vss sg13g2_nor2_1

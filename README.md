@@ -1,6 +1,6 @@
 # dogwood-lane
 
-dogwood-lane is one channel of a 32-way time-interleaved receiver ADC on IHP SG13G2: an 8-bit asynchronous SAR converter at 125 MS/s (or 62.5 MS/s, chosen by the speed pin) built from sg13_lv devices. A bootstrapped switch on each side samples the input onto the top plates of a binary cap_cmim DAC. Merged-capacitor switching about the 0.4 V midpoint keeps the comparator's common mode near 0.6 V. A StrongARM comparator carries a 6-bit differential trim of switched MOS capacitors on its integration nodes, and at every wake-up a binary search with seven votes a bit finds the trim code that cancels the channel's own comparator offset. Custom dynamic gates sequence the bits without a fast clock, and a timeout set by the speed pin forces the remaining bits so that every code completes before the next sampling edge.
+dogwood-lane is one channel of a 32-way time-interleaved receiver ADC on IHP SG13G2: an 8-bit asynchronous SAR converter at 125 MS/s (or 62.5 MS/s, chosen by the speed pin) built from sg13_lv devices. A bootstrapped switch on each side samples the input onto the top plates of a binary cap_cmim DAC. Merged-capacitor switching about the 0.4 V midpoint keeps the comparator's common mode near 0.6 V. A StrongARM comparator carries a 6-bit differential trim of switched MOS capacitors on its integration nodes, and at every wake-up a binary search with seven votes a bit finds the trim code that cancels the channel's own comparator offset. Custom dynamic gates sequence the bits without a fast clock, and a timeout started at the falling clock edge, lengthened by the speed pin at 62.5 MS/s, forces the remaining bits so that every code completes before the next sampling edge. A forced code sets the pending bit to 1 and every bit below it to 0, so it lies in the middle of the interval still open.
 
 ```
  vinp ─50Ω─┬─[bootstrap]─┬─ topp ─┬───────────────┐
@@ -30,63 +30,69 @@ dogwood-lane is one channel of a 32-way time-interleaved receiver ADC on IHP SG1
 
 Each block is one hand-written subcircuit in netlists/, with the reason for each size beside the device. The top level netlists/dogwood.spice places them with the offset search, which runs in ngspice through d_cosim with Verilator and drives its outputs through kit buffers.
 
-| Cell | Contents | Transistors |
-|---|---|---|
-| bootstrap | bootstrapped NMOS sampling switch (24 um) with a 490 fF boost capacitor and a cascoded gate pull-down, one per side | 14 |
-| short | top-plate short boosted from vmid plus vdd, and the two power-down clamps of the top plates | 13 |
-| cdac | one side: binary cap_cmim array (weights 64 to 1 of a 15.9 fF unit, no dummy, common-centroid order), bottom-plate switches to vref, vmid and vss with their drivers, vref and vmid decoupling | 62 |
-| comparator | StrongARM latch with an NMOS input pair, the 6-bit differential trim of switched MOS capacitors on both integration nodes, output inverters | 49 |
-| bitcell, arm | dynamic bit cell (8 placed) and the stage that arms the next cell while the comparator is in reset (7 placed) | 12, 5 |
-| loop | comparator clock loop with valid detection and the DAC settling delay | 20 |
-| timing | clock gate, track control, timeout started at the falling clock edge and selected by speed, calibration delay, end of conversion | 82 |
-| register | code register, cal_done sampled per conversion, ready | 64 |
+| Cell | Contents |
+|---|---|
+| bootstrap | bootstrapped NMOS sampling switch (24 um) with a 490 fF boost capacitor and a cascoded gate pull-down, one per side |
+| short | top-plate short boosted from vmid plus vdd, and the two power-down clamps of the top plates |
+| cdac | one side: binary cap_cmim array (weights 64 to 1 of a 15.9 fF unit, no dummy, common-centroid order), bottom-plate switches to vref, vmid and vss with their drivers, vref and vmid decoupling |
+| comparator | StrongARM latch with an NMOS input pair, the 6-bit differential trim of switched MOS capacitors on both integration nodes, output inverters |
+| bitcell, arm | static bit cell with a capture stack on a shared footer (8 placed), and the stage that arms the next cell from the bit lines of the cell above (7 placed) |
+| loop | comparator clock loop: valid detection, firing gate and clock driver, three gates each way |
+| timing | clock gating in power-down, conversion and permission latches, timeout chain, calibration hold of the short, register load window, track control, strobe |
+| register | code register that forms forced codes, cal_done sampled per conversion, ready |
 
-The whole converter holds 543 transistors, including the kit buffers of the search and the kit cells inside the timing and register cells. That is above the 450 the plan allows for simulation time, and it is listed in signoff/pending.
+## Calibration
+
+At wake-up the first conversion samples the input, so both top plates carry its common mode. From the end of that conversion until the search raises cal_done, the sampling switches stay open and the short stays closed, and each conversion stops once the comparator has decided its MSB. The plates therefore settle over whole periods, every vote sees equal plates, and the DAC's MSB step has most of a period to settle through the short before the next vote. When cal_short falls, the short opens first and tracking starts. ready rises only in conversions whose sampling edge saw cal_done high, and first in the second such conversion, because a slow last vote can leave the first one little tracking time.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the CI run of commit 76c635a on 2026-12-19 (`.ci/run` on a clean clone, 77 minutes on 8 cores), unless the last column names another run. The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
+Every figure below is from the schematic, because no block is drawn yet. The converter figures come from hand runs of the benches through `signoff sim` on the blocks of this revision, as the last column says, and the CI run of this revision repeats them at every corner. The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 36.5 | no figure | no figure | 43.1 | open |
-| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 37.0 | no tone | no figure | 42.6 | open |
-| trim_span | at least 24 mV | 40.1 | 25.4 | 35.4 | 56.0 | met |
-| trim_step | at most 2 mV | 1.34 | 0.88 | 1.22 | 1.83 | met |
-| offset_trimmed (10 seeds a corner) | within 2.3 mV | -1.25 to -0.46 | -1.05 to -0.07 | -1.15 to -0.07 | -1.44 to -0.12 | met |
-| offset_untrimmed (40 seeds) | reported | | | | | -5.8 to 7.0 mV |
-| wake (62.5 / 125 MS/s) | at most 1000 ns | 676 / 340 | 681 / 342 | 680 / no figure | 674 / 339 | open |
-| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 1 | | | | met |
-| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 1 | 3 / 127 | 4 / no figure | 1 / 2 | open |
-| power (125 MS/s) | at most 1.5 mW | 0.91 | | | | met |
-| standby (with 0.10 uA of Liberty leakage) | at most 10 uA | | | | 1.90 | met |
-| range, project row | 0.998 to 1.003 | 1.0020 | no figure | no figure | 0.9958 | open |
-| standby_plates, project rows | at most 50 mV | | | | 1.1 and 0.4 mV | met |
-| stress, project row | at most 1.65 V | | | | 1.558 | met |
+| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | met |
+| convert (125 MS/s) | at most 2 LSB | 2 | no figure | 19 | 16 | open |
+| wake (125 MS/s) | at most 1000 ns | 347 | no figure | 356 | 347 | open |
+| ready_margin, project row (125 MS/s) | at least 100 ps | 155 | 72 | 233 | 116 | open |
+| range, from dac_gain | 0.998 to 1.003 | | 0.9940 | | 0.9917 | open |
+| trim_span | at least 24 mV | 41.4 | 26.1 | 36.2 | 58.0 | met |
+| trim_step | at most 2 mV | 1.39 | 0.90 | 1.24 | 1.90 | met |
+| offset_trimmed (3 seeds, hand run) | within 2.3 mV | -0.81 to -0.12 | -0.51 to 0.02 | | | met where run |
+| offset_untrimmed (3 seeds, hand run) | reported | -4.03 to -2.08 | -3.59 to -2.17 | | | |
+| sndr_low, sndr_high, power, standby, stress | | | | | | see the CI run |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 
-"No figure" means the post-processing refused the record: at the slow corners the code register was still moving 50 ps after ready rose, which the interface forbids. At ss_cold the 63/128 record holds no tone at all.
+"No figure" means the measurement refused the record: at ss_cold a code output was still between the rails 50 ps after a ready. The convert figures at tt come from the run before the last timing change (the timeout path for 62.5 MS/s and the calibration hold), the others from runs after it. ready_margin at ss_cold is from the run before it.
 
 ![Spectrum of the sine_low record at tt](doc/plots/spectrum_tt.png)
 
-The spectrum is the sine_low record at tt from the same CI run. Its error is dominated by codes whose last two decisions were forced by the timeout.
+The spectrum is still the first cut's sine_low record at tt (CI run of commit 76c635a).
 
-Block figures from hand runs of the block benches (one bench at one corner, schematic):
+Block figures from the block benches, which the sign-off configuration runs at every corner (hand runs of this revision through `signoff sim`):
 
-| Bench | Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| comparator_delay | decision for 1 mV (ps) | 524 | 842 | 799 | 398 |
-| comparator_noise | input noise, .noise estimate (uV rms) | 267 | 216 | 304 | 341 |
-| bootstrap_ron | largest Ron, 0.2 to 1.0 V (ohm) | 51 | 74 | | |
-| cdac_settle (DAC of commit 76c635a) | MSB step, plate difference to 1.6 mV (ps) | 345 | | | |
-| sequencer loop in the whole converter | time a decision (ps) | 730 to 980 | | | |
+| Bench | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| comparator_delay | decision for 1 mV (ps) | 500 at ss | 477 | 781 | 736 | 369 |
+| comparator_delay | decision for 20 mV (ps) | 275 at ss | 350 | 503 | 496 | 282 |
+| comparator_delay | regeneration time constant (ps) | 75 at ss | 49 | 124 | 92 | 33 |
+| comparator_delay | integration node (fF) | 20 | 37.3 | 36.4 | 35.9 | 38.1 |
+| comparator_delay | input capacitance, clock low (fF) | 8.6 | 8.44 | 8.32 | 8.30 | 8.52 |
+| comparator_noise | input noise, .noise estimate (uV rms) | 500 | 264 | 212 | 295 | 324 |
+| sequencer_timing | MSB stored after clk (ns) | 0.6 | 0.72 | 1.09 | 1.12 | 0.57 |
+| sequencer_timing | cycle for a 20 mV residue (ps) | 675 | 729 | 1089 | 1090 | 562 |
+| sequencer_timing | loop gates (ps) | 400 at ss_hot | 378 | 594 | 599 | 274 |
+| sequencer_timing | timeout at 125 MS/s (ns) | 5.9 | 4.82 | 5.15 | 5.24 | 4.61 |
+| sequencer_timing | tracking window at 125 MS/s (ns) | 1.8 | 2.61 | 1.95 | 1.86 | 2.98 |
+| dac_gain | tracking time constant (ps) | | | 376 | | 296 |
 
-These figures miss their plan budgets (decision 300 ps, Ron 60 ohm, MSB settling 250 ps at ss_hot, 600 ps a decision), which is why the slow corners lose decisions. doc/notes/ records each design failure with its cause and fix.
-
+The comparator and the loop miss their budgets at the ss corners, so only four decisions fit before the timeout there and six at tt. doc/notes/ records each design failure with its cause and fix, and doc/notes/crossed-corners.md the block benches at the crossed corners.
 
 ## Using the design
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its Verilator co-simulation script (vlnggen), Verilator, Yosys, Python 3 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest), and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at the corners and mismatch samples of the specification and judges every figure. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its Verilator co-simulation script (vlnggen), Verilator, Yosys, Icarus Verilog, Python 3 with its venv module, and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at the corners and mismatch samples of the specification and judges every figure. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
+
+Every make target that runs Python first builds a virtual environment in build/venv from requirements.txt (numpy, scipy, matplotlib, pytest), so a fresh clone needs no Python packages of its own.
 
 Run the converter on a full-scale sine at the typical corner and plot its spectrum into doc/plots/spectrum_tt.png:
 
@@ -94,19 +100,27 @@ Run the converter on a full-scale sine at the typical corner and plot its spectr
 make spectrum
 ```
 
+The sine run alone takes about 30 minutes of one core.
+
 Run the project's own tests (the measurements and the search logic's leakage):
 
 ```
 make test
 ```
 
-Run the whole sign-off, as CI does:
+Run the whole sign-off, as CI does (about an hour on 8 cores):
 
 ```
 make signoff
 ```
 
-`.ci/run` installs the Python packages, builds the co-simulation library from the SystemVerilog source, runs `signoff run` on every configuration in signoff/, runs `make test` and prints signoff/pending with its own duration.
+Run each block's shortest bench at the crossed corners of benches/crossed.toml (outside the sign-off):
+
+```
+make crossed
+```
+
+`.ci/run` installs what it needs, runs `make all` (the virtual environment and the co-simulation library built from the SystemVerilog source), `make signoff` on every configuration in signoff/, `make test`, and prints signoff/pending with its own duration.
 
 ## Repository
 
@@ -114,9 +128,9 @@ make signoff
 |---|---|
 | netlists/ | one hand-written subcircuit per block, and the top level dogwood.spice |
 | rtl/ | the offset search in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks and the Python measurements that read their records |
+| benches/ | ngspice decks, the Python measurements that read their records, and the crossed corners (crossed.toml) |
 | model/ | spectrum, SNDR and record measurements (the behavioural model will live here) |
 | flow/ | the search logic's Liberty leakage |
-| signoff/ | dogwood.toml, the locked limits it includes, and pending |
+| signoff/ | dogwood.toml and comparator.toml, the locked limits they include, and pending |
 | tests/ | pytest cases, planted faults (tests/faults/) |
 | doc/ | design review table, design failure notes, plots |

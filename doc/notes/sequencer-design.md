@@ -29,9 +29,9 @@ The code is offset binary. outp high means the P top plate is above the N top pl
 
 ## Calibration
 
-The plates stay shorted for the whole calibration instead of once per conversion. After power-down the first tracking phase is remembered, and the register load that ends the conversion after it sets primed. From then on, while cal is high, the sampling switches stay open and sh stays high, so the short settles the plates over whole periods and each vote sees equal plates. trk and sh each wait for the other to fall, so they never overlap. A calibration conversion stops once the MSB is stored, because only the MSB is a vote, and the DAC's MSB step then has most of the period to settle through the short before the next comparison. The RC delay before the first comparison (rhigh and cap_cmim) is kept, which gives the plates more time in the first conversion. When cal falls after the last vote, sh falls and tracking starts, early in the period because the calibration conversion ended at its MSB.
+The plates stay shorted for the whole calibration instead of once per conversion. After power-down the first tracking phase is remembered, and the register load that ends the conversion after it sets primed. From then on, while cal is high, the sampling switches stay open and sh stays high, so the short settles the plates over whole periods and each vote sees equal plates. trk and sh each wait for the other to fall, so they never overlap. A calibration conversion stops once the MSB is stored, because only the MSB is a vote, and the DAC's MSB step then has most of the period to settle through the short before the next comparison. The first comparison needs no calibration delay, so the RC delay of the first cut was removed. When cal falls after the last vote, sh falls and tracking starts.
 
-The register carries cal_done with the code. A latch samples cal_done while trk is high, so it holds the level at the sampling edge, and the register copies it with the code. ready rises only in a conversion whose sampling edge saw cal_done high.
+The register carries cal_done with the code. A latch samples cal_done while the plates track, while they are held and in power-down, so it holds the level at the sampling edge, and the register copies it with the code. The flag then passes through one more conversion before it enables ready, because the last vote can be slow at ss (a comparator near balance) and leave the next conversion little tracking time. ready therefore first rises in the second conversion whose sampling edge saw cal_done high, about 8 ns later than the plan's wake-up count.
 
 ## Power-down
 

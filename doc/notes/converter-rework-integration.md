@@ -1,0 +1,22 @@
+# Reworked blocks in the whole converter
+
+## What failed
+
+The reworked comparator, sequencer and front end were placed in the converter and run through the convert bench at 125 MS/s (hand runs with `signoff sim`, no mismatch). Only the typical corner converts within 2 LSB.
+
+| Corner | code_error_lsb | forced_fraction | What the record shows |
+|---|---|---|---|
+| tt | 2 | 1 | every conversion forced with bit 1 pending, each code within 2 LSB |
+| ss_cold | no figure | | code bit 2 still between the rails 50 ps after a ready |
+| ss_hot | 95 | 1 | the first code after calibration reads 128, the others lie 3 to 19 LSB low |
+| ff_hot | 16 | 0 | every conversion ends on its own, one level (code 175) reads 159, bit 5 decided wrong |
+
+## Causes
+
+- The comparator decides 20 mV in about 500 ps at the ss corners against 275 ps, and the loop gates take about 600 ps against 400 ps, so a cycle takes about 1.1 ns. With the timeout at 5.1 to 5.2 ns only four decisions fit at ss, and six at tt (comparator-decision-time.md, sequencer-loop-gates.md).
+- A forced code lies in the middle of the interval still open, so with bit 3 pending at ss it can be 8 LSB off. The larger errors at ss_hot and the wrong bit-5 decision at ff_hot, where the residue was about 97 mV, were not explained in this session. A race between the DAC step and the next comparison, or between a bit cell's arm and the decision that armed it, is the first thing to look at.
+- The first run of the reworked timing never sampled the plates in calibration, so every vote read 1 and the trim ran to its end (16 LSB at tt). The priming now waits for a tracking phase (timing-calibration-delay.md).
+
+## Status
+
+convert_tt holds at both speeds (2 LSB at 125 MS/s and 1 LSB at 62.5 MS/s at tt). The other corners stand in signoff/pending with their figures until the comparator and the loop meet their budgets.

@@ -230,9 +230,10 @@ meas tran code4 find v(code) at=$&tc5
 let forced_code_ok = abs(code3 - 168) lt 0.5 and abs(code4 - 128) lt 0.5
 
 * calibration conversion with cal_done low at its sampling edge
-* cal rises 1.2 ns before the fifth edge and falls 6.6 ns after it, once the calibration conversion has ended as in the converter. The sampling switches open, or
-* stay open if the fourth conversion is still running, the short closes, the conversion stops
-* at its MSB, and tracking resumes as cal falls.
+* cal rises 1.2 ns before the fifth edge and falls 6.6 ns after it, once the calibration
+* conversion has ended, as in the converter. The sampling switches open, or stay open if the
+* fourth conversion is still running, the short closes, the conversion stops at its MSB, and
+* tracking resumes as cal falls.
 meas tran cal7 when v(st7)=$&half rise=1 td=$&tc5
 meas tran cal_strobe when v(strobe)=$&half rise=1 td=$&tc5
 meas tran cal_ready max v(ready) from=$&tc5+0.6n to=43.8n

@@ -10,7 +10,7 @@ Xip trkb trk vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xsw top gate vin vss sg13_lv_nmos w=24u l=0.13u ng=8 $ tracks a 1.6 V step to 13 mV in 1.8 ns at ss_cold
 
 * Boost capacitor
-Xcb ctop cbot cap_cmim w=18u l=18u $ about 490 fF, twelve times the gate load
+Xcb ctop cbot cap_cmim w=18u l=18u $ about 490 fF, about nine times the gate load
 
 * Recharge in hold
 Xen vsw pd vdd vdd sg13_lv_pmos w=2u l=0.13u $ opens the recharge path in power-down

@@ -21,7 +21,7 @@ Xcal_b cal_b cal pd vdd vss sg13g2_nor2_1
 
 * run the loop while converting
 * The timeout stops the loop at once, so no late decision reaches the register while it loads.
-Xgo_p2 go_m2 timeout vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ fast start of the first comparison
+Xgo_p2 go_m2 timeout vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ wide stack for a fast start of the first comparison
 Xgo_p3 go conv_b go_m2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 Xgo_n2 go timeout vss vss sg13_lv_nmos w=1u l=0.13u
 Xgo_n3 go conv_b vss vss sg13_lv_nmos w=1u l=0.13u
@@ -62,8 +62,8 @@ Xrst_b rst_b track pd vdd vss sg13g2_nor2_2
 * The first register load after a tracking phase sets primed, so the plates carry the
 * input's common mode before the short closes, and stay shorted across every later
 * calibration conversion. The short then settles over whole periods, so the first
-* comparison needs no calibration delay. The register also loads once as clk first falls after power-down,
-* before any tracking, which is why the tracking phase is remembered first.
+* comparison needs no calibration delay. The register also loads once as clk first
+* falls after power-down, before any tracking, which is why tracking is remembered first.
 Xseen_b seen_b seen trk vdd vss sg13g2_nor2_1
 Xseen seen seen_b pd vdd vss sg13g2_nor2_1
 Xprimed_b primed_b ld seen primed vdd vss sg13g2_a21oi_1

@@ -21,3 +21,7 @@ Three other versions were run at ss_cold, each against the same 1.6 V step:
 | Pull-down 1/0.13 um, xn 2 um, boost PMOS 4 um, boost capacitor 670 fF | 73.4 |
 
 Past this point the turn-on is not the limit. The rising side ends with about 114 ohm across the switch, 50 ohm in the source and 22 ohm in the vmid paths, on 3.46 pF.
+
+## Later
+
+The switch went back to 24 um with the 3.2 um unit, and the boost capacitor is about 490 fF again, about nine times the gate load (frontend-top-plate-range.md).

@@ -17,3 +17,5 @@ The vmid pairs of weights 32 to 1 are 3 um per unit, the MSB vss switch is 32 um
 ## Status
 
 ss_hot is still above 250 ps per side. With the 4 um unit (1.56 times the charge) the vmid pairs of weights 32 to 1 and their drivers were scaled by 1.5. The step then takes 1268 ps per side and 477 ps for the difference of the plates at ss_hot, and 1285 ps and 390 ps at tt (cdac_settle). Without the scaling the difference took 586 ps at ss_hot. Scaling the weight-64 switches and drivers as well gave 463 ps, and scaling them alone 582 ps, so they were left as they were. The per-side error is the vmid node recovering through 50 ohm, which both plates see alike.
+
+The 4 um unit was later dropped for the 3.2 um unit, and the scaled vmid pairs were kept. cdac_settle gives 312 to 438 ps for the plate difference at the crossed corners (crossed-corners.md).

@@ -14,13 +14,13 @@ The front end of each channel contains one bootstrapped sampling switch per side
 
 While trk is high the boost capacitor (about 490 fF) sits between the input and the switch gate, so the gate follows the input at about 0.9 vdd above it. When trk falls, a cascoded pull-down discharges the gate, and the cascode keeps each device below about 1.1 V while the gate is near 2.2 V. In hold the capacitor recharges to vdd. When pd is high the recharge path is opened, and the boost node, the bottom plate, the gate, the recharge node and xg are all held at vss.
 
-The track inverter falls slowly (0.6/0.2 um pull-down), so the bottom plate of the boost capacitor stays at vss while the gate charges. The gate is fully up about 0.8 ns after trk rises at ss_cold. The sampling switch is 16 um wide, the widest that the top-plate budget allows (see Gain below).
+The track inverter falls slowly (0.6/0.2 um pull-down), so the bottom plate of the boost capacitor stays at vss while the gate charges. The gate is fully up about 0.8 ns after trk rises at ss_cold. The sampling switch is 24 um wide, for tracking (see Tracking below), which puts the range below 0.998 (see Gain).
 
 The short uses the same structure, but its boost capacitor is lifted from vss to vmid instead of to a top plate. Its gate therefore ends near vmid + 0.9 vdd (about 1.6 V at ff_hot) whatever the sampled difference.
 
-In the DAC each weight k has its own bottom plate. It goes to vss when d_k is high, to vref when u_k is high, and to vmid through two series NMOS gated by NOT d_k and NOT u_k when both are low. The 127 unit capacitors (cap_cmim, 4 um square, about 25 fF) sit on an 8 x 16 grid in the order given in the netlist, with one empty site and no dummy. Half of the channel's vref decoupling (2 pF) and vmid decoupling (2 pF) is inside each DAC.
+In the DAC each weight k has its own bottom plate. It goes to vss when d_k is high, to vref when u_k is high, and to vmid through two series NMOS gated by NOT d_k and NOT u_k when both are low. The 127 unit capacitors (cap_cmim, 3.2 um square, about 16 fF) sit on an 8 x 16 grid in the order given in the netlist, with one empty site and no dummy. Half of the channel's vref decoupling (2 pF) and vmid decoupling (2 pF) is inside each DAC.
 
-The vmid pairs of weights 32 to 1 (4.5 um per unit) and their drivers were scaled by 1.5 with the unit. These plates sit at vmid during the MSB step and are kicked by it, so their recovery sets the tail of the step. The weight-64 switches were not scaled: scaling them as well gained 14 ps at ss_hot and cost about 66 uW at tt. The MSB pair stays at 120 um, because it matters during tracking alone.
+The vmid pairs of weights 32 to 1 (4.5 um per unit) and their drivers were scaled by 1.5 for a 4 um unit that was tried and dropped, and were kept at that size for the 3.2 um unit. These plates sit at vmid during the MSB step and are kicked by it, so their recovery sets the tail of the step. The weight-64 switches were not scaled: scaling them as well gained 14 ps at ss_hot and cost about 66 uW at tt. The MSB pair stays at 120 um, because it matters during tracking alone.
 
 The MSB drivers are skewed toward the edge that starts a step (d6 or u6 rising). The pair gate falls before the vss switch turns on, so vmid is never shorted to vss. Two 14 fF caps from vmid to dp6 and ub6 return the charge that the MSB pair injects into vmid when it opens.
 
@@ -30,7 +30,7 @@ Larger decoupling does not help behind the bench sources. A 5 ohm or 50 ohm sour
 
 The weights sum to 127 units and the array has no dummy, so the range is 1.6 V x 128 Cu / (127 Cu + Cp), where Cp is every top-plate capacitance that the DAC does not drive. The range must lie within 0.998 to 1.003 of 1.6 V, which is Cp between 0.62 and 1.26 units at every corner. The unit moves by 10 % with the cap corner while most of Cp is MOS capacitance that does not, so Cp is largest in units at bcs (ff_hot) and smallest at wcs (the ss corners).
 
-Cp per block at the bcs corner, from the probes of `dac_gain` at ff_hot (each plate stepped from 0.6 V to 0.65 V with the switches open):
+Cp per block at the bcs corner for the dropped 4 um trial with a 16 um switch, from the probes of `dac_gain` at ff_hot (each plate stepped from 0.6 V to 0.65 V with the switches open). The kept 24 um switch puts 13.8 fF on the plate instead of 9.1 fF, and `dac_gain` gives 2.07 units at ff_hot and 1.77 at ss_cold, a range of 0.9917 and 0.9940 (frontend-top-plate-range.md).
 
 | Part | Cp (fF) |
 |---|---|
@@ -42,11 +42,11 @@ Cp per block at the bcs corner, from the probes of `dac_gain` at ff_hot (each pl
 | From the plate move (cp_units x Cu) | 25.1 |
 | Unit Cu | 22.2 |
 
-The plate move swings the top plates over 0.2 to 1.0 V, where the junctions and the comparator input are larger than at 0.6 V, so it gives about 1 fF more than the sum of the probes. The range row allows 1.26 units, 28 fF at bcs, so about 2.8 fF is left at ff_hot.
+The plate move swings the top plates over 0.2 to 1.0 V, where the junctions and the comparator input are larger than at 0.6 V, so it gives about 1 fF more than the sum of the probes. With the 4 um unit the range row's 1.26 units were 28 fF at bcs, about 2.8 fF above the trial's Cp.
 
 ## Tracking
 
-The tracking time constant is (50 ohm + Ron + Rv) x C, where Ron is the largest switch resistance over 0.2 to 1.0 V (bootstrap_ron), Rv the resistance of the vmid paths seen from the top plate and C the array with Cp. Rv and C come from a hand-run AC probe of one DAC at 50 MHz, which is not a project bench.
+The tracking time constant is (50 ohm + Ron + Rv) x C, where Ron is the largest switch resistance over 0.2 to 1.0 V (bootstrap_ron), Rv the resistance of the vmid paths seen from the top plate and C the array with Cp. Rv and C come from a hand-run AC probe of one DAC at 50 MHz, which is not a project bench. The table is for the dropped 4 um trial with a 16 um switch. With the kept 3.2 um unit and 24 um switch, `dac_gain` gives track_tau_ps of 376 at ss_cold and 296 at ff_hot, and 291 to 345 ps at the crossed corners.
 
 | Corner | Ron (ohm) | Rv (ohm) | C (pF) | tau (ps) | track_tau_ps (dac_gain) |
 |---|---|---|---|---|---|
@@ -59,11 +59,11 @@ The bench figure is lower than the arithmetic at the ss corners because Ron is l
 
 ## Power
 
-A hand-run transient of both DAC sides and both bootstraps at tt, repeating one code at 125 MS/s, drew 605 uW from vdd, vref and vmid together, against 525 uW with the 3.2 um unit. The vref share rose from 128 uW to 176 uW. The deck is not part of the project, and the converter's power row is the check.
+For the dropped 4 um trial, a hand-run transient of both DAC sides and both bootstraps at tt, repeating one code at 125 MS/s, drew 605 uW from vdd, vref and vmid together, against 525 uW with the 3.2 um unit. The vref share rose from 128 uW to 176 uW. The deck is not part of the project, and the converter's power row is the check.
 
-## Results
+## Results of the dropped 4 um trial
 
-Each figure comes from the schematic, run through `signoff sim` at the corner named, one bench at a time. The comparator is the netlist in the tree at the time of the run, which was being reworked, and its input moved between 7.8 and 8.6 fF across these runs. The whole converter was not run with these blocks.
+The tables below belong to the 4 um unit with a 16 um switch, which was dropped for its slow tracking (frontend-top-plate-range.md). The kept 3.2 um unit with the 24 um switch was run at ss_cold and ff_hot through dac_gain, and at the crossed corners (crossed-corners.md). Its figures at the four corners come from the sign-off run. Each figure comes from the schematic, run through `signoff sim` at the corner named, one bench at a time. The comparator is the netlist in the tree at the time of the run, which was being reworked, and its input moved between 7.8 and 8.6 fF across these runs. The whole converter was not run with these blocks.
 
 | Bench | Figure | tt | ss_cold | ss_hot | ff_hot | Target |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The stress bench prints the gate-bulk voltage of the sampling switch and of its 
 
 In power-down every node of the bootstrap and the short sits within 0.1 mV of vss after 380 ns at every corner, and the top plates within 7 mV (bootstrap_powerdown). The front end draws 0.03 uA from vdd and 0.002 uA from vmid at ff_hot, the kit buffers apart.
 
-## Crossed corners
+## Crossed corners of the dropped 4 um trial
 
 The corners of the crossed configuration, with dac_gain added in a private copy of it:
 

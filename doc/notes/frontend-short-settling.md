@@ -13,3 +13,7 @@ A higher lift does not fit the stress limit. The gate already reaches 1.60 V at 
 ## Status
 
 Not met. The 8 um switch put 5.3 fF on each plate at ff_hot, so it was cut to 7.5 um (4.95 fF). Closing the short in 2 ns needs a change outside this cell, either a calibration delay of about 7.5 ns at ss_cold or a short that stays closed across the calibration conversions, so that each one starts from equal plates.
+
+## Later
+
+The 4 um unit was dropped, and the short now works on the 3.2 um array (about 2 pF a side), where `short_settle` gives 1.65 to 4.5 ns at the crossed corners (crossed-corners.md). The sequencer now keeps the short closed across the calibration conversions (timing-calibration-delay.md), so the short has whole periods to settle and no calibration delay is needed.

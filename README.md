@@ -47,29 +47,33 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. The converter figures come from hand runs of the benches through `signoff sim` on the blocks of this revision, as the last column says, and the CI run of this revision repeats them at every corner. The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
+Every figure below is from the schematic, because no block is drawn yet. The sine figures come from the CI run of commit 636eec7 on 2026-12-20 (`.ci/run` on a clean clone, the run this revision was landed with, whose end was not seen before the session closed). The convert figures at 125 MS/s come from hand runs of the convert bench through `signoff sim` on the blocks of that commit, before the staircase was moved one period later to meet the first ready. The 62.5 MS/s figure at tt comes from a hand run before the calibration hold was finished. The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | met |
-| convert (125 MS/s) | at most 2 LSB | 2 | no figure | 19 | 16 | open |
-| wake (125 MS/s) | at most 1000 ns | 347 | no figure | 356 | 347 | open |
-| ready_margin, project row (125 MS/s) | at least 100 ps | 155 | 72 | 233 | 116 | open |
-| range, from dac_gain | 0.998 to 1.003 | | 0.9940 | | 0.9917 | open |
-| trim_span | at least 24 mV | 41.4 | 26.1 | 36.2 | 58.0 | met |
-| trim_step | at most 2 mV | 1.39 | 0.90 | 1.24 | 1.90 | met |
-| offset_trimmed (3 seeds, hand run) | within 2.3 mV | -0.81 to -0.12 | -0.51 to 0.02 | | | met where run |
-| offset_untrimmed (3 seeds, hand run) | reported | -4.03 to -2.08 | -3.59 to -2.17 | | | |
-| sndr_low, sndr_high, power, standby, stress | | | | | | see the CI run |
+| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 28.7 | no figure | no figure | see CI | CI run, open |
+| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 29.1 | no figure | 25.5 | see CI | CI run, open |
+| range, from sine_low | 0.998 to 1.003 | 0.9900 | | | | CI run, open |
+| range, from dac_gain | 0.998 to 1.003 | | 0.9940 | | 0.9917 | hand run, open |
+| power (125 MS/s) | at most 1.5 mW | 1.23 | | | | CI run, met |
+| forced_fraction, sine_low | reported | 1.00 | | | | CI run |
+| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | hand runs, met |
+| convert (125 MS/s) | at most 2 LSB | 2 | no figure | 19 | 16 | hand runs, open |
+| wake (125 MS/s) | at most 1000 ns | 355 | no figure | 356 | 355 | hand runs, open |
+| ready_margin, project row (125 MS/s) | at least 100 ps | 156 | no figure | 233 | 121 | hand runs, open |
+| trim_span | at least 24 mV | 41.4 | 26.1 | 36.2 | 58.0 | hand runs, met |
+| trim_step | at most 2 mV | 1.39 | 0.90 | 1.24 | 1.90 | hand runs, met |
+| offset_trimmed (3 seeds) | within 2.3 mV | -0.81 to -0.12 | -0.51 to 0.02 | | | hand runs, met where run |
+| offset_untrimmed (3 seeds) | reported | -4.03 to -2.08 | -3.59 to -2.17 | | | hand runs |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 
-"No figure" means the measurement refused the record: at ss_cold a code output was still between the rails 50 ps after a ready. The convert figures at tt come from the run before the last timing change (the timeout path for 62.5 MS/s and the calibration hold), the others from runs after it. ready_margin at ss_cold is from the run before it.
+"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. The sine records show the same fault at ss_cold and ss_hot, and sine_high at ss_hot printed a ready margin of -0.7 ps. Every conversion is forced by the timeout at tt and at the ss corners, and the SNDR at tt is lower than the 40 dB that forcing with bit 1 pending would leave, so some decisions are also wrong (doc/notes/converter-rework-integration.md).
 
 ![Spectrum of the sine_low record at tt](doc/plots/spectrum_tt.png)
 
-The spectrum is still the first cut's sine_low record at tt (CI run of commit 76c635a).
+The spectrum is still the first cut's sine_low record at tt (CI run of commit 76c635a), because `make spectrum` was not rerun on the reworked converter.
 
-Block figures from the block benches, which the sign-off configuration runs at every corner (hand runs of this revision through `signoff sim`):
+Block figures from the block benches, which the sign-off configuration runs at every corner. These are hand runs through `signoff sim`: the comparator figures on the comparator of this revision, the sequencer figures at tt and ss_cold after the last timing change and at ss_hot and ff_hot (MSB, cycle, loop) from the run before it, which differs only in the timeout path and the calibration conversion.
 
 | Bench | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -100,7 +104,7 @@ Run the converter on a full-scale sine at the typical corner and plot its spectr
 make spectrum
 ```
 
-The sine run alone takes about 30 minutes of one core.
+The sine run alone takes about 48 minutes of one core.
 
 Run the project's own tests (the measurements and the search logic's leakage):
 
@@ -108,7 +112,7 @@ Run the project's own tests (the measurements and the search logic's leakage):
 make test
 ```
 
-Run the whole sign-off, as CI does (about an hour on 8 cores):
+Run the whole sign-off, as CI does (well over an hour on 8 cores):
 
 ```
 make signoff

@@ -61,10 +61,10 @@ Every figure below is from the schematic, because no block is drawn yet. The sin
 | convert (125 MS/s) | at most 2 LSB | 2 | no figure | 19 | 16 | hand runs, open |
 | wake (125 MS/s) | at most 1000 ns | 355 | no figure | 356 | 355 | hand runs, open |
 | ready_margin, project row (125 MS/s) | at least 100 ps | 156 | no figure | 233 | 121 | hand runs, open |
-| trim_span | at least 24 mV | 41.4 | 26.1 | 36.2 | 58.0 | hand runs, met |
-| trim_step | at most 2 mV | 1.39 | 0.90 | 1.24 | 1.90 | hand runs, met |
-| offset_trimmed (3 seeds) | within 2.3 mV | -0.81 to -0.12 | -0.51 to 0.02 | | | hand runs, met where run |
-| offset_untrimmed (3 seeds) | reported | -4.03 to -2.08 | -3.59 to -2.17 | | | hand runs |
+| trim_span | at least 24 mV | 41.4 | 26.1 | 36.2 | 58.0 | CI run, met |
+| trim_step | at most 2 mV | 1.39 | 0.90 | 1.24 | 1.90 | CI run, met |
+| offset_trimmed (10 seeds a corner) | within 2.3 mV | -1.10 to -0.12 | -1.05 to 0.02 | -1.15 to -0.07 | -1.49 to -0.12 | CI run, met |
+| offset_untrimmed (10 seeds a corner) | reported | -5.3 to 6.9 | -4.6 to 7.1 | -6.0 to 6.6 | -6.2 to 6.6 | CI run |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 
 "No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. The sine records show the same fault at ss_cold and ss_hot, and sine_high at ss_hot printed a ready margin of -0.7 ps. Every conversion is forced by the timeout at tt and at the ss corners, and the SNDR at tt is lower than the 40 dB that forcing with bit 1 pending would leave, so some decisions are also wrong (doc/notes/converter-rework-integration.md).

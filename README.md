@@ -51,12 +51,12 @@ Every figure below is from the schematic, because no block is drawn yet. The sin
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 28.7 | no figure | no figure | see CI | CI run, open |
-| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 29.1 | no figure | 25.5 | see CI | CI run, open |
-| range, from sine_low | 0.998 to 1.003 | 0.9900 | | | | CI run, open |
+| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 28.7 | no figure | no figure | 27.6 | CI run, open |
+| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 29.1 | no figure | 25.5 | 28.0 | CI run, open |
+| range, from sine_low | 0.998 to 1.003 | 0.9900 | | | 0.9868 | CI run, open |
 | range, from dac_gain | 0.998 to 1.003 | | 0.9940 | | 0.9917 | hand run, open |
 | power (125 MS/s) | at most 1.5 mW | 1.23 | | | | CI run, met |
-| forced_fraction, sine_low | reported | 1.00 | | | | CI run |
+| forced_fraction, sine_low | reported | 1.00 | | | 0.00 | CI run |
 | convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | hand runs, met |
 | convert (125 MS/s) | at most 2 LSB | 2 | no figure | 19 | 16 | hand runs, open |
 | wake (125 MS/s) | at most 1000 ns | 355 | no figure | 356 | 355 | hand runs, open |
@@ -67,7 +67,7 @@ Every figure below is from the schematic, because no block is drawn yet. The sin
 | offset_untrimmed (10 seeds a corner) | reported | -5.3 to 6.9 | -4.6 to 7.1 | -6.0 to 6.6 | -6.2 to 6.6 | CI run |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 
-"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. The sine records show the same fault at ss_cold and ss_hot, and sine_high at ss_hot printed a ready margin of -0.7 ps. Every conversion is forced by the timeout at tt and at the ss corners, and the SNDR at tt is lower than the 40 dB that forcing with bit 1 pending would leave, so some decisions are also wrong (doc/notes/converter-rework-integration.md).
+"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. The sine records show the same fault at ss_cold and ss_hot, and sine_high at ss_hot printed a ready margin of -0.7 ps. Every conversion is forced by the timeout at tt and at the ss corners. At ff_hot every conversion ends on its own by 4.45 ns and the SNDR is still 27.6 dB, so some decisions are wrong, most likely because the comparator fires again before the DAC has settled from the previous step (doc/notes/converter-rework-integration.md).
 
 ![Spectrum of the sine_low record at tt](doc/plots/spectrum_tt.png)
 

@@ -47,7 +47,7 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. The sine figures come from the CI run of commit 636eec7 on 2026-12-20 (`.ci/run` on a clean clone, the run this revision was landed with, whose end was not seen before the session closed). The convert figures at 125 MS/s come from hand runs of the convert bench through `signoff sim` on the blocks of that commit, before the staircase was moved one period later to meet the first ready. The 62.5 MS/s figure at tt comes from a hand run before the calibration hold was finished. The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
+Every figure below is from the schematic, because no block is drawn yet. The sine figures come from the CI run of commit 636eec7 on 2026-12-20 (`.ci/run` on a clean clone, the run this revision was landed with, whose end was not seen before the session closed). The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -57,17 +57,17 @@ Every figure below is from the schematic, because no block is drawn yet. The sin
 | range, from dac_gain | 0.998 to 1.003 | | 0.9940 | | 0.9917 | hand run, open |
 | power (125 MS/s) | at most 1.5 mW | 1.23 | | | | CI run, met |
 | forced_fraction, sine_low | reported | 1.00 | | | 0.00 | CI run |
-| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | hand runs, met |
-| convert (125 MS/s) | at most 2 LSB | 2 | no figure | 19 | 16 | hand runs, open |
-| wake (125 MS/s) | at most 1000 ns | 355 | no figure | 356 | 355 | hand runs, open |
-| ready_margin, project row (125 MS/s) | at least 100 ps | 156 | no figure | 233 | 121 | hand runs, open |
+| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | CI run, met |
+| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / 12 | 1 / 19 | 16 / 16 | CI run, open |
+| wake (62.5 / 125 MS/s) | at most 1000 ns | 709 / 355 | 709 / 356 | 709 / 356 | 708 / 355 | CI run, met |
+| ready_margin, project row (62.5 / 125 MS/s) | at least 100 ps | 152 / 153 | 236 / 125 | 250 / 106 | 121 / 122 | CI run, met |
 | trim_span | at least 24 mV | 41.4 | 26.1 | 36.2 | 58.0 | CI run, met |
 | trim_step | at most 2 mV | 1.39 | 0.90 | 1.24 | 1.90 | CI run, met |
 | offset_trimmed (10 seeds a corner) | within 2.3 mV | -1.10 to -0.12 | -1.05 to 0.02 | -1.15 to -0.07 | -1.49 to -0.12 | CI run, met |
 | offset_untrimmed (10 seeds a corner) | reported | -5.3 to 6.9 | -4.6 to 7.1 | -6.0 to 6.6 | -6.2 to 6.6 | CI run |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 
-"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. The sine records show the same fault at ss_cold and ss_hot, and sine_high at ss_hot printed a ready margin of -0.7 ps. Every conversion is forced by the timeout at tt and at the ss corners. At ff_hot every conversion ends on its own by 4.45 ns and the SNDR is still 27.6 dB, so some decisions are wrong, most likely because the comparator fires again before the DAC has settled from the previous step (doc/notes/converter-rework-integration.md).
+"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. The convert records hold at least 106 ps of margin, but the sine records show the fault at ss_cold and ss_hot, and sine_high at ss_hot printed a ready margin of -0.7 ps, so the margin depends on the codes. Every conversion is forced by the timeout at tt and at the ss corners. At ff_hot every conversion ends on its own by 4.45 ns and the SNDR is still 27.6 dB, so some decisions are wrong, most likely because the comparator fires again before the DAC has settled from the previous step (doc/notes/converter-rework-integration.md).
 
 ![Spectrum of the sine_low record at tt](doc/plots/spectrum_tt.png)
 

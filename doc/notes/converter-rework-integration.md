@@ -11,6 +11,8 @@ The reworked comparator, sequencer and front end were placed in the converter an
 | ss_hot | 95 | 1 | the first code after calibration reads 128, the others lie 3 to 19 LSB low |
 | ff_hot | 16 | 0 | every conversion ends on its own, one level (code 175) reads 159, bit 5 decided wrong |
 
+In the CI run of commit 636eec7, with the staircase moved one period later to meet the first ready, convert gave 2, 12, 19 and 16 LSB at 125 MS/s (tt, ss_cold, ss_hot, ff_hot), and 1, 1, 1 and 16 LSB at 62.5 MS/s, where eight decisions fit at every corner. Every record gave a figure, with at least 106 ps of ready margin.
+
 ## Causes
 
 - The comparator decides 20 mV in about 500 ps at the ss corners against 275 ps, and the loop gates take about 600 ps against 400 ps, so a cycle takes about 1.1 ns. With the timeout at 5.1 to 5.2 ns only four decisions fit at ss, and six at tt (comparator-decision-time.md, sequencer-loop-gates.md).

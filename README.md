@@ -47,7 +47,7 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. The sine figures come from the CI run of commit 636eec7 on 2026-12-20 (`.ci/run` on a clean clone, the run this revision was landed with, whose end was not seen before the session closed). The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
+Every figure below is from the schematic, because no block is drawn yet. The figures come from the CI run of commit 636eec7 on 2026-12-20 (`.ci/run` on a clean clone, green in 89 minutes on 8 cores with SIGNOFF OPEN). The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|

@@ -7,10 +7,11 @@ JOBS ?= $(shell nproc)
 NGSPICE_SCRIPTS ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts
 COSIM := build/cosim/offset_search.so
 RTL := rtl/offset_search.sv rtl/offset_search_cosim.sv
+PYTHON_EXE ?= python3
 
-.PHONY: all venv cosim test signoff spectrum crossed clean
+.PHONY: all venv cosim layout layout-plot test signoff spectrum crossed clean
 
-all: venv cosim
+all: venv cosim layout
 
 # Install the Python packages
 venv: $(VENV)/.installed
@@ -31,6 +32,18 @@ $(COSIM): $(RTL)
 	# vlnggen names its library after a .v source only, so rename the one it wrote
 	mv build/cosim/.so $@
 	test -s $@
+
+# Draw the comparator and its trim array
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; false)
+	test -s $@
+
+# Plot the comparator layout for the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/comparator.gds doc/plots/comparator_layout.png
 
 # Run the project's own tests
 test: venv

@@ -94,6 +94,19 @@ def trim_figures(trips):
     return span, step
 
 
+def span_figure(trips):
+    """Return the span of a mapping from trim code to trip point, from codes 0, 31, 32 and 63."""
+    needed = (0, CENTRE - 1, CENTRE, CODES - 1)
+    missing = [code for code in needed if code not in trips]
+    if missing:
+        raise ValueError(f"span needs the trip point of code {missing[0]}")
+    values = [trips[code] for code in needed]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError("trip points must be finite numbers")
+    centre = (trips[CENTRE - 1] + trips[CENTRE]) / 2
+    return min(trips[CODES - 1] - centre, centre - trips[0])
+
+
 def bisect_trips(decide, intervals, resolution, rounds=40):
     """Bisect the trip point of every key at once.
 
@@ -275,6 +288,19 @@ class DecisionEngine:
         return parse_decisions(text, len(points), self.supply)
 
 
+def span_only(decide):
+    """Print the span alone, from the four codes that set it."""
+    codes = (0, CENTRE - 1, CENTRE, CODES - 1)
+    found, outside = bisect_trips(decide, {code: (-SEARCH_LIMIT, SEARCH_LIMIT) for code in codes},
+                                  RESOLUTION)
+    if outside:
+        raise BenchError(f"trip point of code {outside[0]} lies outside +-{SEARCH_LIMIT}")
+    millivolts = {code: value * 1e3 for code, value in found.items()}
+    progress("trip points of codes 0, 31, 32 and 63 (mV): "
+             + " ".join(f"{millivolts[code]:7.2f}" for code in codes))
+    print(f"span_mv = {span_figure(millivolts):.4f}")
+
+
 def main():
     folder, header, netlist, supply = corner_setup("trim")
     corner = os.environ.get("SIGNOFF_CORNER") or "tt (hand run)"
@@ -285,6 +311,11 @@ def main():
         answers = engine.decide(points)
         progress(f"run {engine.runs}: {len(points)} points")
         return answers
+
+    # Measure only the span where every code costs too much, as on an extracted netlist
+    if "--span" in sys.argv[1:]:
+        span_only(decide)
+        return
 
     trips = search_all_codes(decide, SEARCH_LIMIT, BRACKET, RESOLUTION)
     millivolts = [trip * 1e3 for trip in trips]

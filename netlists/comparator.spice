@@ -75,11 +75,4 @@ xc0n t0 dn t0 vss sg13_lv_nmos w=0.15u l=0.2u ng=1
 xbkp vss dp vss vss sg13_lv_nmos w=5.1u l=0.13u ng=34
 xbkn vss dn vss vss sg13_lv_nmos w=5.1u l=0.13u ng=34
 
-* wire loads
-* dp and dn run along the 97 gate fingers of their trim and load arrays, about 25 um of strap.
-xwdp dp vss cparasitic c=2f
-xwdn dn vss cparasitic c=2f
-xwlp lp vss cparasitic c=1f
-xwln ln vss cparasitic c=1f
-
 .ends comparator

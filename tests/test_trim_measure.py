@@ -6,7 +6,7 @@ import pytest
 
 from benches.offset import code_from_levels, parse_levels
 from benches.trim import (BenchError, bisect_trips, code_bits, parse_decisions, predict_trips,
-                          search_all_codes, trim_figures)
+                          search_all_codes, span_figure, trim_figures)
 
 
 def linear_trips(step, centre=0.0):
@@ -73,6 +73,40 @@ def test_figures_refuse_a_short_or_garbled_list(trips):
     print("checking that a wrong trip list fails")
     with pytest.raises(ValueError):
         trim_figures(trips)
+
+
+# span from four codes
+
+def four_codes(trips):
+    return {code: trips[code] for code in (0, 31, 32, 63)}
+
+
+def test_span_from_four_codes_matches_the_whole_list():
+    print("checking the span from codes 0, 31, 32 and 63")
+    for trips in (linear_trips(1.1), linear_trips(2.2, centre=4.0), linear_trips(-1.1)):
+        assert span_figure(four_codes(trips)) == pytest.approx(trim_figures(trips)[0])
+
+
+def test_span_from_four_codes_takes_the_smaller_reach_in_both_orders():
+    print("checking the smaller reach of four codes, each side short in turn")
+    trips = four_codes(linear_trips(1.0))
+    trips[0] = -20.0
+    assert span_figure(trips) == pytest.approx(20.0)
+    trips = four_codes(linear_trips(1.0))
+    trips[63] = 25.0
+    assert span_figure(trips) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("missing", [0, 31, 32, 63])
+def test_span_from_four_codes_refuses_a_missing_or_garbled_code(missing):
+    print(f"checking that a span without code {missing} fails")
+    trips = four_codes(linear_trips(1.0))
+    del trips[missing]
+    with pytest.raises(ValueError):
+        span_figure(trips)
+    trips[missing] = math.nan
+    with pytest.raises(ValueError):
+        span_figure(trips)
 
 
 # bisection

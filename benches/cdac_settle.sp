@@ -1,4 +1,4 @@
-* DAC MSB settling
+* DAC MSB and weight-32 settling
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -17,30 +17,34 @@ Rmid mid_src vmid 50
 
 * Logic inputs
 * Track from 6 ns to 8 ns, then the MSB moves at 9 ns: down on side P, up on side N.
+* Weight 32 follows at 13 ns the other way, the step after an MSB decision of 1.
 Vtrk trk_src 0 pwl(0 0 6n 0 6.05n {vdd} 8n {vdd} 8.05n 0)
 Vmsb msb_src 0 pwl(0 0 9n 0 9.05n {vdd})
+Vnext next_src 0 pwl(0 0 13n 0 13.05n {vdd})
 Xbt trk trk_src vdd vss sg13g2_buf_1
 Xbp pd vss vdd vss sg13g2_buf_1
 Xbd d6 msb_src vdd vss sg13g2_buf_1
 Xbu u6 msb_src vdd vss sg13g2_buf_1
 Xbz zero vss vdd vss sg13g2_buf_1
+Xbd5 d5 next_src vdd vss sg13g2_buf_1
+Xbu5 u5 next_src vdd vss sg13g2_buf_1
 
 * Side P, weight 64 to vss
 Vinp sinp 0 0.6
 Rinp sinp inp 50
 Xswp inp topp trk pd vdd vss bootstrap
-Xdacp topp d6 zero zero zero zero zero zero zero zero zero zero zero zero zero vref vmid vdd vss cdac
+Xdacp topp d6 zero zero zero zero zero zero zero u5 zero zero zero zero zero vref vmid vdd vss cdac
 Xcmpp topp vss cap_cmim w=2.35u l=2.35u $ comparator input
 
 * Side N, weight 64 to vref
 Vinn sinn 0 0.6
 Rinn sinn inn 50
 Xswn inn topn trk pd vdd vss bootstrap
-Xdacn topn zero zero zero zero zero zero zero u6 zero zero zero zero zero zero vref vmid vdd vss cdac
+Xdacn topn zero d5 zero zero zero zero zero u6 zero zero zero zero zero zero vref vmid vdd vss cdac
 Xcmpn topn vss cap_cmim w=2.35u l=2.35u
 
 .option method=gear reltol=1e-4
-.save v(topp) v(topn) v(d6) v(u6)
+.save v(topp) v(topn) v(d6) v(u6) v(d5)
 .tran 5p 12n uic
 
 .control
@@ -69,5 +73,15 @@ let err_d = abs(diff - diff_end)
 meas tran t_d when err_d=1.6m cross=last
 let settle_d = (t_d - t_edge)*1e12
 echo msb_settle_diff_ps = $&settle_d
+
+* Run on through the weight-32 step, which opens the vmid pairs of the lower weights
+tran 5p 17n uic
+meas tran t_edge32 when v(d5)=0.6 rise=1 td=12.5n
+let diff32 = v(topp) - v(topn)
+meas tran diff32_end find diff32 at=17n
+let err32 = abs(diff32 - diff32_end)
+meas tran t_d32 when err32=1.6m cross=last
+let settle32 = (t_d32 - t_edge32)*1e12
+echo w32_settle_diff_ps = $&settle32
 .endc
 .end

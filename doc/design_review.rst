@@ -111,12 +111,12 @@ The first cut's measurements changed the timing plan and its budgets, and the re
      - A 500 ps cycle for a 20 mV residue left 225 ps for at least five loop gates, which took about 0.6 ns at ss_hot in the first cut. The eighth decision would land at 6.7 ns and the 5.9 ns timeout would force every conversion.
      - serious
      - The cycle is budgeted as the comparator (at most 275 ps for 20 mV) plus the loop gates (at most 400 ps at ss_hot), 675 ps, and the next bit cell is armed from the present cell's capture.
-     - sequencer_timing prints ``cycle_ps`` and ``loop_ps`` at every corner; convert, sine_low and sine_high print ``eighth_ns_max``, ``eighth_ns_p95`` and ``forced_fraction`` at every corner.
+     - sequencer_timing prints ``cycle_ps`` and ``loop_ps`` at every corner, as the sign-off's stretch rows ``budget_cycle`` and ``budget_loop``, which print and gate nothing; convert, sine_low and sine_high print ``eighth_ns_max``, ``eighth_ns_p95`` and ``forced_fraction`` at every corner.
    * - RV2
      - Scaling the trim units keeps the 2.2 to 1 spread of reach and step over the corners, so a 1.1 mV step at tt leaves about 21 mV of reach at ss_cold, and the two corner aims exclude each other.
      - serious
      - The trim is aimed at a reach of at least 26 mV at ss_cold and a step of at most 1.9 mV at ff_hot, with the expected dp and dn wire loads in the schematic. Narrowing the spread is preferred to resizing.
-     - trim at all four corners (rows ``trim_span`` and ``trim_step``), and ``comparator:spec:trim_span`` on the drawn comparator, which is pending until the layout exists.
+     - trim at all four corners (rows ``trim_span`` and ``trim_step``), and ``comparator:spec:trim_span`` on the drawn comparator, pending: the extracted dp and dn carry about 21 fF of wiring against the 2 fF assumed, so the reach is 15.8 mV at ss_cold (doc/notes/comparator-layout.md).
    * - RV3
      - Switch, comparator and short put about 29 fF on each top plate, 2 units at the bcs corner, so the range is 0.992 and a full-scale sine clips.
      - serious

@@ -35,7 +35,7 @@ Each block is one hand-written subcircuit in netlists/, with the reason for each
 | bootstrap | bootstrapped NMOS sampling switch (24 um) with a 490 fF boost capacitor and a cascoded gate pull-down, one per side |
 | short | top-plate short boosted from vmid plus vdd, and the two power-down clamps of the top plates |
 | cdac | one side: binary cap_cmim array (weights 64 to 1 of a 15.9 fF unit, no dummy, common-centroid order), bottom-plate switches to vref, vmid and vss with their drivers, vref and vmid decoupling |
-| comparator | StrongARM latch with an NMOS input pair, the 6-bit differential trim of switched MOS capacitors on both integration nodes, output inverters |
+| comparator | StrongARM latch with an NMOS input pair, the 6-bit differential trim of switched MOS capacitors on both integration nodes, output inverters, drawn in Magic by layout/comparator.tcl |
 | bitcell, arm | static bit cell with a capture stack on a shared footer (8 placed), and the stage that arms the next cell from the bit lines of the cell above (7 placed) |
 | loop | comparator clock loop: valid detection, firing gate and clock driver, three gates each way |
 | timing | clock gating in power-down, conversion and permission latches, timeout chain, calibration hold of the short, register load window, track control, strobe |
@@ -92,9 +92,17 @@ Block figures from the block benches, which the sign-off configuration runs at e
 
 The comparator and the loop miss their budgets at the ss corners, so only four decisions fit before the timeout there and six at tt. doc/notes/ records each design failure with its cause and fix, and doc/notes/crossed-corners.md the block benches at the crossed corners.
 
+## Comparator layout
+
+The comparator and its trim array are drawn by layout/comparator.tcl from the kit's Magic device generators, and `make layout` writes build/layout/comparator.gds. The input pair is a cross quad, and the trim arrays, the fixed loads and the latch pairs mirror each other about the pair's axis. signoff/comparator.toml judges the drawn block alone: DRC, LVS, capacitance extraction, the trim_span row on the extracted netlist and a planted layout fault. doc/notes/comparator-layout.md gives the floor plan, the extracted node capacitances and the trim points.
+
+![Comparator layout](doc/plots/comparator_layout.png)
+
+The converter benches in signoff/dogwood.toml still simulate the comparator's schematic, which no longer carries estimated wire loads. The drawn dp and dn each carry about 21 fF of wiring, so the trim reaches only 15.8 mV at ss_cold on the extracted netlist, and the trim must be resized before the converter simulates the extraction (signoff/pending).
+
 ## Using the design
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its Verilator co-simulation script (vlnggen), Verilator, Yosys, Icarus Verilog, Python 3 with its venv module, and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at the corners and mismatch samples of the specification and judges every figure. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its Verilator co-simulation script (vlnggen), Verilator, Magic, KLayout, Yosys, Icarus Verilog, Python 3 with its venv module, and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at the corners and mismatch samples of the specification and judges every figure. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
 Every make target that runs Python first builds a virtual environment in build/venv from requirements.txt (numpy, scipy, matplotlib, pytest), so a fresh clone needs no Python packages of its own.
 
@@ -124,7 +132,7 @@ Run each block's shortest bench at the crossed corners of benches/crossed.toml (
 make crossed
 ```
 
-`.ci/run` installs what it needs, runs `make all` (the virtual environment and the co-simulation library built from the SystemVerilog source), `make signoff` on every configuration in signoff/, `make test`, and prints signoff/pending with its own duration.
+`.ci/run` installs what it needs, runs `make all` (the virtual environment, the co-simulation library built from the SystemVerilog source and the comparator's GDS), `make signoff` on every configuration in signoff/, `make test`, and prints signoff/pending with its own duration.
 
 ## Repository
 
@@ -132,6 +140,7 @@ make crossed
 |---|---|
 | netlists/ | one hand-written subcircuit per block, and the top level dogwood.spice |
 | rtl/ | the offset search in SystemVerilog and its d_cosim wrapper |
+| layout/ | the comparator's Magic script and the script that plots it |
 | benches/ | ngspice decks, the Python measurements that read their records, and the crossed corners (crossed.toml) |
 | model/ | spectrum, SNDR and record measurements (the behavioural model will live here) |
 | flow/ | the search logic's Liberty leakage |

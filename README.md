@@ -47,48 +47,53 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. The figures come from the CI run of commit 636eec7 on 2026-12-20 (`.ci/run` on a clean clone, green in 89 minutes on 8 cores with SIGNOFF OPEN). The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
+Every converter figure below is from the schematic: the comparator is drawn and extracted in its own configuration, but the converter benches still simulate its schematic. The figures come from the CI run of commit 569ed6e on 2026-12-20 (`.ci/run` on a clean clone, green in 83 minutes on 8 cores, SIGNOFF OPEN for both configurations). The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 28.7 | no figure | no figure | 27.6 | CI run, open |
-| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 29.1 | no figure | 25.5 | 28.0 | CI run, open |
-| range, from sine_low | 0.998 to 1.003 | 0.9900 | | | 0.9868 | CI run, open |
-| range, from dac_gain | 0.998 to 1.003 | | 0.9940 | | 0.9917 | hand run, open |
-| power (125 MS/s) | at most 1.5 mW | 1.23 | | | | CI run, met |
-| forced_fraction, sine_low | reported | 1.00 | | | 0.00 | CI run |
-| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | CI run, met |
-| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / 12 | 1 / 19 | 16 / 16 | CI run, open |
-| wake (62.5 / 125 MS/s) | at most 1000 ns | 709 / 355 | 709 / 356 | 709 / 356 | 708 / 355 | CI run, met |
-| ready_margin, project row (62.5 / 125 MS/s) | at least 100 ps | 152 / 153 | 236 / 125 | 250 / 106 | 121 / 122 | CI run, met |
-| trim_span | at least 24 mV | 41.4 | 26.1 | 36.2 | 58.0 | CI run, met |
-| trim_step | at most 2 mV | 1.39 | 0.90 | 1.24 | 1.90 | CI run, met |
-| offset_trimmed (10 seeds a corner) | within 2.3 mV | -1.10 to -0.12 | -1.05 to 0.02 | -1.15 to -0.07 | -1.49 to -0.12 | CI run, met |
-| offset_untrimmed (10 seeds a corner) | reported | -5.3 to 6.9 | -4.6 to 7.1 | -6.0 to 6.6 | -6.2 to 6.6 | CI run |
+| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 28.7 | no figure | no figure | 27.1 | schematic, CI run, open |
+| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 28.4 | no figure | 25.5 | 27.8 | schematic, CI run, open |
+| range, from sine_low | 0.998 to 1.003 | 0.9900 | | | 0.9835 | schematic, CI run, open |
+| range, from dac_gain | 0.998 to 1.003 | | 0.9940 | | 0.9917 | schematic, hand run, open |
+| power (125 MS/s) | at most 1.5 mW | 1.24 | | | | schematic, CI run, met |
+| forced_fraction, sine_low | reported | 1.00 | | | 0.00 | schematic, CI run |
+| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | schematic, CI run, met |
+| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / 15 | 1 / 19 | 16 / 16 | schematic, CI run, open |
+| convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 2, 2, 2 | | | | schematic, CI run, met |
+| wake (62.5 / 125 MS/s) | at most 1000 ns | | 709 (largest) | | 355 (least) | schematic, CI run, met |
+| ready_margin, project row (least over both speeds) | at least 100 ps | | | | 111 | schematic, CI run, met |
+| trim_span | at least 24 mV | 43.8 | 27.8 | 38.6 | 60.8 | schematic, CI run, met |
+| trim_span, drawn comparator | at least 24 mV | 25.2 | 15.8 | 21.8 | 35.1 | extracted layout, CI run, open |
+| trim_step | at most 2 mV | 1.48 | 0.97 | 1.34 | 2.00 | schematic, CI run, met |
+| offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | schematic, CI run, met, -1.29 to -0.02 over all corners |
+| offset_untrimmed (10 seeds a corner) | reported | | | | | schematic, CI run, -6.2 to 7.1 over all corners |
+| standby | at most 10 uA | | | | 6.67 | schematic, CI run, met |
+| stress, project row | at most 1.65 V | | | | 1.557 | schematic, CI run, met |
+| comparator DRC, LVS, extraction, planted layout fault | clean, match, caught | pass | | | | extracted layout, CI run |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 
-"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. The convert records hold at least 106 ps of margin, but the sine records show the fault at ss_cold and ss_hot, and sine_high at ss_hot printed a ready margin of -0.7 ps, so the margin depends on the codes. Every conversion is forced by the timeout at tt and at the ss corners. At ff_hot every conversion ends on its own by 4.45 ns and the SNDR is still 27.6 dB, so some decisions are wrong, most likely because the comparator fires again before the DAC has settled from the previous step (doc/notes/converter-rework-integration.md).
+"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. The convert records hold at least 111 ps of margin, but the sine records show the fault at ss_cold and ss_hot, and the tt sine records printed margins of only 98 ps (sine_low) and 25 ps (sine_high), so the margin depends on the codes. Every conversion is forced by the timeout at tt and at the ss corners. At ff_hot every conversion ends on its own by 4.37 ns and the SNDR is still 27.1 dB, because the comparator fires about 110 ps after a bit line rises while a weight-32 DAC step needs about 400 ps to settle (doc/notes/cdac-step-settling.md).
 
 ![Spectrum of the sine_low record at tt](doc/plots/spectrum_tt.png)
 
 The spectrum is still the first cut's sine_low record at tt (CI run of commit 76c635a), because `make spectrum` was not rerun on the reworked converter.
 
-Block figures from the block benches, which the sign-off configuration runs at every corner. These are hand runs through `signoff sim`: the comparator figures on the comparator of this revision, the sequencer figures at tt and ss_cold after the last timing change and at ss_hot and ff_hot (MSB, cycle, loop) from the run before it, which differs only in the timeout path and the calibration conversion.
+Block figures from the two block benches that the sign-off runs at every corner, as stretch rows that gate nothing (CI run of commit 569ed6e). The other block benches are hand runs and are not run by the sign-off, because no row uses them.
 
 | Bench | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| comparator_delay | decision for 1 mV (ps) | 500 at ss | 477 | 781 | 736 | 369 |
-| comparator_delay | decision for 20 mV (ps) | 275 at ss | 350 | 503 | 496 | 282 |
-| comparator_delay | regeneration time constant (ps) | 75 at ss | 49 | 124 | 92 | 33 |
-| comparator_delay | integration node (fF) | 20 | 37.3 | 36.4 | 35.9 | 38.1 |
+| comparator_delay | decision for 1 mV (ps) | 500 at ss | 460 | 750 | 706 | 357 |
+| comparator_delay | decision for 20 mV (ps) | 275 at ss | 337 | 482 | 477 | 272 |
+| comparator_delay | regeneration time constant (ps) | 75 at ss | 47 | 118 | 88 | 32 |
+| comparator_delay | integration node (fF) | 20 | 35.3 | 34.2 | 33.7 | 36.3 |
 | comparator_delay | input capacitance, clock low (fF) | 8.6 | 8.44 | 8.32 | 8.30 | 8.52 |
-| comparator_noise | input noise, .noise estimate (uV rms) | 500 | 264 | 212 | 295 | 324 |
-| sequencer_timing | MSB stored after clk (ns) | 0.6 | 0.72 | 1.09 | 1.12 | 0.57 |
-| sequencer_timing | cycle for a 20 mV residue (ps) | 675 | 729 | 1089 | 1090 | 562 |
-| sequencer_timing | loop gates (ps) | 400 at ss_hot | 378 | 594 | 599 | 274 |
-| sequencer_timing | timeout at 125 MS/s (ns) | 5.9 | 4.82 | 5.15 | 5.24 | 4.61 |
-| sequencer_timing | tracking window at 125 MS/s (ns) | 1.8 | 2.61 | 1.95 | 1.86 | 2.98 |
-| dac_gain | tracking time constant (ps) | | | 376 | | 296 |
+| comparator_noise | input noise, .noise estimate (uV rms), hand run before the wire loads were dropped | 500 | 264 | 212 | 295 | 324 |
+| sequencer_timing | MSB stored after clk (ns) | 0.6 | 0.71 | 1.07 | 1.06 | 0.54 |
+| sequencer_timing | cycle for a 20 mV residue (ps) | 675 | 713 | 1061 | 1064 | 551 |
+| sequencer_timing | loop gates (ps) | 400 at ss_hot | 375 | 588 | 595 | 273 |
+| sequencer_timing | timeout at 125 MS/s (ns) | 5.9 | 4.82 | 5.15 | 5.24 | 4.65 |
+| sequencer_timing | tracking window at 125 MS/s (ns) | 1.8 | 2.61 | 1.95 | 1.85 | 2.94 |
+| dac_gain | tracking time constant (ps), hand run | | | 376 | | 296 |
 
 The comparator and the loop miss their budgets at the ss corners, so only four decisions fit before the timeout there and six at tt. doc/notes/ records each design failure with its cause and fix, and doc/notes/crossed-corners.md the block benches at the crossed corners.
 

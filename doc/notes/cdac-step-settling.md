@@ -52,11 +52,11 @@ Converter runs (hand runs through `signoff sim`, schematic comparator without wi
 | convert 125 MS/s, ff_hot | 16 LSB | 2 LSB | 2 LSB |
 | convert 125 MS/s, ss_cold and ss_hot | 12 and 19 LSB | 15 and 15 LSB | |
 | convert 62.5 MS/s, tt and ff_hot | 1 and 16 LSB | 1 and 1 LSB | |
-| sine_low tt, sndr_db | 28.7 dB | 37.3 dB | not finished |
-| sine_low tt, CPU minutes | 47 in CI, 34 to 40 by hand | 58 | more than 40 |
+| sine_low tt, sndr_db | 28.7 dB | 37.3 dB | no figure |
+| sine_low tt, CPU minutes | 47 in CI, 34 to 40 by hand | 58 | about 44 |
 
 The probe of attempt 1's tt record shows every stored decision right and the plates settled at each fire. The longer cycle forces one more bit at every corner, so convert at tt reads 3 LSB, and at the ss corners only four decisions fit (codes are multiples of 8). Attempt 1's sine_low record at tt printed a ready margin of -168 ps, so a code output can still move after ready when a capture that started before the timeout completes during the register load.
 
 ## Status
 
-Neither attempt is in the netlists. Attempt 2's sine_low run at tt had used 40 CPU-minutes without finishing, against 34 to 40 minutes for the same run of commit 636eec7 by hand and 47 to 53 minutes in CI, so with the longer cycle it would pass the sine benches' 60-minute limit in CI. The DAC drivers and the loop delay wait for a cheaper simulation of the sine benches or a faster comparator, and the wrong decisions stand in signoff/pending with sndr_low and convert. The netlists of both attempts were hand-run copies and are not kept.
+Neither attempt is in the netlists. Attempt 2's sine_low run at tt took about 44 CPU-minutes, against 34 to 40 minutes for the same run of commit 636eec7 by hand and 47 to 53 minutes in CI, so it would come close to the sine benches' 60-minute limit in CI. Its record also gave no figure, because code bit 2 was still at 0.83 V when ready rose at 385.6 ns, the same late capture as in attempt 1. The DAC drivers and the loop delay wait for a register load that holds off a capture in flight, and for a cheaper simulation of the sine benches or a faster comparator. The wrong decisions stand in signoff/pending with sndr_low and convert. The netlists of both attempts were hand-run copies and are not kept.

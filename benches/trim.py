@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 64
 CENTRE = 32
+SPAN_CODES = (0, CENTRE - 1, CENTRE, CODES - 1)
 COMMON_MODE = 0.6
 SEARCH_LIMIT = 0.1
 BRACKET = 1.5e-3
@@ -88,19 +89,16 @@ def trim_figures(trips):
         raise ValueError(f"expected {CODES} trip points, got {len(trips)}")
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in trips):
         raise ValueError("trip points must be finite numbers")
-    centre = (trips[CENTRE - 1] + trips[CENTRE]) / 2
-    span = min(trips[-1] - centre, centre - trips[0])
     step = max(abs(high - low) for low, high in zip(trips, trips[1:]))
-    return span, step
+    return span_figure(dict(enumerate(trips))), step
 
 
 def span_figure(trips):
     """Return the span of a mapping from trim code to trip point, from codes 0, 31, 32 and 63."""
-    needed = (0, CENTRE - 1, CENTRE, CODES - 1)
-    missing = [code for code in needed if code not in trips]
+    missing = [code for code in SPAN_CODES if code not in trips]
     if missing:
         raise ValueError(f"span needs the trip point of code {missing[0]}")
-    values = [trips[code] for code in needed]
+    values = [trips[code] for code in SPAN_CODES]
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
         raise ValueError("trip points must be finite numbers")
     centre = (trips[CENTRE - 1] + trips[CENTRE]) / 2
@@ -290,14 +288,13 @@ class DecisionEngine:
 
 def span_only(decide):
     """Print the span alone, from the four codes that set it."""
-    codes = (0, CENTRE - 1, CENTRE, CODES - 1)
-    found, outside = bisect_trips(decide, {code: (-SEARCH_LIMIT, SEARCH_LIMIT) for code in codes},
+    found, outside = bisect_trips(decide, {code: (-SEARCH_LIMIT, SEARCH_LIMIT) for code in SPAN_CODES},
                                   RESOLUTION)
     if outside:
         raise BenchError(f"trip point of code {outside[0]} lies outside +-{SEARCH_LIMIT}")
     millivolts = {code: value * 1e3 for code, value in found.items()}
     progress("trip points of codes 0, 31, 32 and 63 (mV): "
-             + " ".join(f"{millivolts[code]:7.2f}" for code in codes))
+             + " ".join(f"{millivolts[code]:7.2f}" for code in SPAN_CODES))
     print(f"span_mv = {span_figure(millivolts):.4f}")
 
 

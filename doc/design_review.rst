@@ -116,7 +116,7 @@ The first cut's measurements changed the timing plan and its budgets, and the re
      - Scaling the trim units keeps the 2.2 to 1 spread of reach and step over the corners, so a 1.1 mV step at tt leaves about 21 mV of reach at ss_cold, and the two corner aims exclude each other.
      - serious
      - The trim is aimed at a reach of at least 26 mV at ss_cold and a step of at most 1.9 mV at ff_hot, with the expected dp and dn wire loads in the schematic. Narrowing the spread is preferred to resizing.
-     - trim at all four corners (rows ``trim_span`` and ``trim_step``), and ``comparator:spec:trim_span`` on the drawn comparator, pending: the extracted dp and dn carry about 21 fF of wiring against the 2 fF assumed, so the reach is 15.8 mV at ss_cold (doc/notes/comparator-layout.md).
+     - trim at all four corners on the extracted comparator (rows ``trim_span`` and ``trim_step`` in both configurations). The drawn trim uses wide fingers and a 0.27 um unit, sized against the 11 fF of drawn wiring on dp and dn. Hand runs of 2026-12-20 gave 26.6 mV of reach at ss_cold and a largest step of 1.90 mV at ff_hot (doc/notes/comparator-layout.md).
    * - RV3
      - Switch, comparator and short put about 29 fF on each top plate, 2 units at the bcs corner, so the range is 0.992 and a full-scale sine clips.
      - serious

@@ -133,7 +133,7 @@ proc pin {net layer x y} {
 }
 
 # Floor plan
-set half_width 23.0
+set half_width 10.0
 set spine 3.0
 set offset 1.4
 set nfinger_reach [reach nmos 1.95 0.3]
@@ -332,46 +332,57 @@ stack 1 4 0 $clock_top
 wire m4 0 $clock_track 0 $clock_top
 rect nwell -7.4 [expr {$prow - 0.1}] 7.4 [expr {$clock_top + 0.6}]
 
-# Place the trim and load capacitors in row pairs that share a dp or dn gate strap
-set cap_reach [reach nmos 0.15 0.2]
-set load_reach [reach nmos 0.15 0.13]
-set edge -7.8
-set cap1 [expr {1.05 + $cap_reach}]
-set cap2 [expr {$cap1 + 2 * $cap_reach + 1.35}]
-set cap3 [expr {$cap2 + $cap_reach + $load_reach + 1.35}]
-set unit 0.64
-foreach {left right fingers slot y orient} [list \
-        xc3p xc3n 8 8 $cap1 "" xc2p xc2n 4 13 $cap1 "" xc1p xc1n 2 16 $cap1 "" xc0p xc0n 1 18 $cap1 "" \
-        xc4p xc4n 16 16 $cap1 v xc5p_a xc5n_a 16 16 $cap2 "" xc5p_b xc5n_b 16 16 $cap2 v] {
-    pair $left $right nmos 0.15 0.2 $fingers [expr {$edge - $slot * $unit}] $y $orient none
+# Place the trim and load capacitors in three row pairs, each with one dp or dn gate strap
+# Each upper finger stands over a lower one, so one poly contact serves both. xbkp_b holds the
+# third load finger on its own diffusion: on the 0.51 um pitch of a three-finger device, xc1p
+# and xc0p would sit too close together to share two of its contacts. xc1p and xc0p are centred
+# on the first finger of xbkp_a and of xbkp_b.
+set inner -3.6
+set trim_reach [reach nmos 1.08 0.2]
+set cap1 [expr {0.75 + [reach nmos 1.7 0.13]}]
+set bus(xc0p) [expr {$cap1 + [reach nmos 0.27 0.2] + 0.35}]
+set bus(xc1p) [expr {$bus(xc0p) + 0.4}]
+set bus(xc5p_a) [expr {$bus(xc1p) + 0.4}]
+set cap2 [expr {$bus(xc5p_a) + $trim_reach + 0.35}]
+set bus(xc5p_b) [expr {$cap2 + $trim_reach + 0.35}]
+set bus(xc4p) [expr {$bus(xc5p_b) + 0.4}]
+set cap3 [expr {$bus(xc4p) + $trim_reach + 0.35}]
+set bus(xc3p) [expr {$cap3 + $trim_reach + 0.35}]
+set bus(xc2p) [expr {$bus(xc3p) + 0.4}]
+set load_b [expr {$inner - 1.57}]
+foreach {left right w l fingers x y orient} [list \
+        xbkp_a xbkn_a 1.7 0.13 2 $inner $cap1 h \
+        xbkp_b xbkn_b 1.7 0.13 1 $load_b $cap1 h \
+        xc1p xc1n 0.54 0.2 1 [expr {$inner - 0.255 + 0.29}] $cap1 hv \
+        xc0p xc0n 0.27 0.2 1 [expr {$load_b - 0.255 + 0.32}] $cap1 hv \
+        xc5p_a xc5n_a 1.08 0.2 4 $inner $cap2 h \
+        xc5p_b xc5n_b 1.08 0.2 4 $inner $cap2 hv \
+        xc4p xc4n 1.08 0.2 4 $inner $cap3 h \
+        xc2p xc2n 1.08 0.2 1 $inner $cap3 hv \
+        xc3p xc3n 1.08 0.2 2 [expr {$inner - 1.16}] $cap3 hv] {
+    pair $left $right nmos $w $l $fingers $x $y $orient none
 }
-pair xbkp_a xbkn_a nmos 0.15 0.13 17 [expr {$edge - 17 * 0.57}] $cap3 "" none
-pair xbkp_b xbkn_b nmos 0.15 0.13 17 [expr {$edge - 17 * 0.57}] $cap3 v none
 
-# Comb each capacitor's source and drain to its trim line
-set outer [expr {$edge - 18 * $unit - 0.6}]
-foreach {name reach y sign} [list xc3p $cap_reach $cap1 -1 xc2p $cap_reach $cap1 -1 xc1p $cap_reach $cap1 -1 \
-        xc0p $cap_reach $cap1 -1 xc4p $cap_reach $cap1 1 xc5p_a $cap_reach $cap2 -1 xc5p_b $cap_reach $cap2 1 \
-        xbkp_a $load_reach $cap3 -1 xbkp_b $load_reach $cap3 1] {
-    set bus($name) [expr {$y + $sign * ($reach + 0.45)}]
-    foreach side {p n} {
-        set device [string map [list p $side] $name]
-        comb $device all $bus($name) m1
-    }
+# Comb the load fingers onto the vss rail
+foreach name {xbkp_a xbkn_a xbkp_b xbkn_b} {
+    comb $name all 0 m1
 }
 
-# Strap the gates to the dp and dn spines
+# Comb each trim capacitor to its bus
+# Where two capacitors share a row, the inner one's bus runs over the outer one's comb.
+foreach name {xc0p xc1p xc5p_a xc5p_b xc4p xc3p xc2p} {
+    comb $name all $bus($name) m1
+    comb [string map {p n} $name] all $bus($name) m1
+}
+
+# Strap each gate row to its spine
 foreach sign {-1 1} {
-    set strap [expr {-$sign * ($edge + 0.6)}]
+    set x [expr {$sign * $spine}]
     foreach y [list $cap1 $cap2 $cap3] {
-        wire m1 [expr {-$sign * ($outer + 0.6)}] $y $strap $y 0.16
-        via 1 $strap $y
+        wire m1 [expr {-$sign * $load_b}] $y $x $y 0.16
+        stack 1 4 $x $y
     }
-    wire m2 $strap $cap1 $strap $cap3
-    via 2 $strap $cap3
-    wire m3 $strap $cap3 [expr {$sign * $spine}] $cap3
-    via 3 [expr {$sign * $spine}] $cap3
-    wire m4 [expr {$sign * $spine}] $cap3 [expr {$sign * $spine}] $drain_low
+    wire m4 $x $cap1 $x $drain_low
 }
 
 # Draw the trim drivers, nmos row under the vss rail and pmos row facing it
@@ -403,12 +414,11 @@ foreach {name input output x nwidth pwidth fingers} {
 }
 
 # Route each trim line along its own track to its capacitors
-set landing(t0b) $outer
-set landing(t4b) [expr {$outer - 0.5}]
-set landing(t5b) [expr {$outer - 1.0}]
-set landing(t3b) [column xc3p 4]
-set landing(t2b) [column xc2p 2]
-set landing(t1b) [column xc1p 1]
+# The landings lie outside the latch tie's vss straps at x = -6.2 and 6.2.
+set outer [expr {$inner - 3.15}]
+foreach {net step} {t0b 0 t1b 1 t5b 2 t4b 3 t3b 4 t2b 5} {
+    set landing($net) [expr {$outer - $step * 0.45}]
+}
 foreach {dp dn} {t0b t0 t4b t4d t5b t5d t3b t3d t2b t2 t1b t1} {
     set landing($dn) [expr {-$landing($dp)}]
 }
@@ -432,24 +442,16 @@ foreach {net index ends} {t5b 0 {xc5p_a xc5p_b} t4b 1 xc4p t3b 2 xc3p t2b 3 xc2p
     wire m3 [lindex [lsort -real $xs] 0] $y [lindex [lsort -real $xs] end] $y
     set top $y
     foreach cap $ends {
-        set top [expr {max($top, $bus([string map {n p} $cap]))}]
-        wire m1 [column $cap 0] $bus([string map {n p} $cap]) $landing($net) $bus([string map {n p} $cap])
-        via 1 $landing($net) $bus([string map {n p} $cap])
+        set level $bus([string map {n p} $cap])
+        set top [expr {max($top, $level)}]
+        wire m1 [column $cap [lindex $geometry($cap) 6]] $level $landing($net) $level
+        via 1 $landing($net) $level
     }
     wire m2 $landing($net) $y $landing($net) $top
 }
 
-# Tie the load capacitors to vss and join the two vdd rails at both ends
-foreach sign {-1 1} {
-    set x [expr {-$sign * ($outer - 1.5)}]
-    via 1 $x 0
-    foreach name {xbkp_a xbkp_b} {
-        set device [expr {$sign < 0 ? $name : [string map {p n} $name]}]
-        wire m1 [column $device 0] $bus($name) $x $bus($name)
-        via 1 $x $bus($name)
-    }
-    wire m2 $x 0 $x $bus(xbkp_b)
-    set x [expr {-$sign * ($outer - 2.0)}]
+# Join the two vdd rails at both ends
+foreach x [list [expr {0.4 - $half_width}] [expr {$half_width - 0.4}]] {
     via 1 $x $bottom_rail
     via 1 $x $top_rail
     wire m2 $x $bottom_rail $x $top_rail

@@ -33,7 +33,7 @@ xopn outn ln vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 * Every trim capacitor sees about the same driver resistance times capacitance (a few ps), so the
 * bits keep their binary ratio at every corner. Bits 2 to 0 drive their inn-side capacitors
 * straight from the input pin, whose kit buffer (sg13g2_buf_1) matches the 0.74u/1.12u inverter.
-xi5n t5b t5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the 17 fF of bit 5
+xi5n t5b t5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the largest trim capacitor, about 30 fF with its junctions, in a few ps
 xi5p t5b t5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xj5n t5d t5b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xj5p t5d t5b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -53,26 +53,32 @@ xi0n t0b t0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ matches the kit buffer o
 xi0p t0b t0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 
 * trim capacitors
-* Each bit k is a MOS capacitor of 2^k fingers (0.15u x 0.2u) on each integration node. A set bit
+* Each bit k is a MOS capacitor of 2^k units (0.27u x 0.2u) on each integration node. A set bit
 * pulls the inp-side source/drain low (inverted, large) and the inn-side high (off, small), so
 * the trip point rises with the code. L=0.2 keeps the channel inverted to the end of integration at ss_cold.
-xc5p t5b dp t5b vss sg13_lv_nmos w=4.8u l=0.2u ng=32
-xc5n t5d dn t5d vss sg13_lv_nmos w=4.8u l=0.2u ng=32
-xc4p t4b dp t4b vss sg13_lv_nmos w=2.4u l=0.2u ng=16
-xc4n t4d dn t4d vss sg13_lv_nmos w=2.4u l=0.2u ng=16
-xc3p t3b dp t3b vss sg13_lv_nmos w=1.2u l=0.2u ng=8
-xc3n t3d dn t3d vss sg13_lv_nmos w=1.2u l=0.2u ng=8
-xc2p t2b dp t2b vss sg13_lv_nmos w=0.6u l=0.2u ng=4
-xc2n t2 dn t2 vss sg13_lv_nmos w=0.6u l=0.2u ng=4
-xc1p t1b dp t1b vss sg13_lv_nmos w=0.3u l=0.2u ng=2
-xc1n t1 dn t1 vss sg13_lv_nmos w=0.3u l=0.2u ng=2
-xc0p t0b dp t0b vss sg13_lv_nmos w=0.15u l=0.2u ng=1
-xc0n t0 dn t0 vss sg13_lv_nmos w=0.15u l=0.2u ng=1
+* Bits 5 to 2 are drawn as 1.08 um fingers and bits 1 and 0 as one finger each. Every finger
+* brings its own gate contact and device to the drawn dp and dn, so few wide fingers keep
+* the node small and the extracted netlist short.
+* The unit sets the reach to about 26 mV at ss_cold with the 11 fF of drawn wiring on each node,
+* and keeps the step under 1.9 mV at ff_hot, where the reach is about 2.1 times larger.
+xc5p t5b dp t5b vss sg13_lv_nmos w=8.64u l=0.2u ng=8
+xc5n t5d dn t5d vss sg13_lv_nmos w=8.64u l=0.2u ng=8
+xc4p t4b dp t4b vss sg13_lv_nmos w=4.32u l=0.2u ng=4
+xc4n t4d dn t4d vss sg13_lv_nmos w=4.32u l=0.2u ng=4
+xc3p t3b dp t3b vss sg13_lv_nmos w=2.16u l=0.2u ng=2
+xc3n t3d dn t3d vss sg13_lv_nmos w=2.16u l=0.2u ng=2
+xc2p t2b dp t2b vss sg13_lv_nmos w=1.08u l=0.2u ng=1
+xc2n t2 dn t2 vss sg13_lv_nmos w=1.08u l=0.2u ng=1
+xc1p t1b dp t1b vss sg13_lv_nmos w=0.54u l=0.2u ng=1
+xc1n t1 dn t1 vss sg13_lv_nmos w=0.54u l=0.2u ng=1
+xc0p t0b dp t0b vss sg13_lv_nmos w=0.27u l=0.2u ng=1
+xc0n t0 dn t0 vss sg13_lv_nmos w=0.27u l=0.2u ng=1
 
 * load capacitors
 * Minimum-L MOS capacitors, always on, set the trim step. Their Vth is higher than the trim
 * capacitors', so they lose more capacitance at ss_cold and narrow the step's spread over corners.
-xbkp vss dp vss vss sg13_lv_nmos w=5.1u l=0.13u ng=34
-xbkn vss dn vss vss sg13_lv_nmos w=5.1u l=0.13u ng=34
+* Three 1.7 um fingers a side, for the same reason as the trim's wide fingers.
+xbkp vss dp vss vss sg13_lv_nmos w=5.1u l=0.13u ng=3
+xbkn vss dn vss vss sg13_lv_nmos w=5.1u l=0.13u ng=3
 
 .ends comparator

@@ -81,8 +81,10 @@ Xtrk trk clk end_dly_b hold sh vdd vss sg13g2_nor4_2
 Xsample_b sample_b trk hold pd vdd vss sg13g2_nor3_1
 Xsample sample sample_b vdd vss sg13g2_inv_1
 
-* strobe as the register closes, once its outputs have settled
-Xsettled settled end_dly_b vdd vss sg13g2_inv_1
+* strobe one delay gate after the register closes
+* A decision that lands just before a timed-out conversion ends still moves a code
+* output while the register closes, so ready waits for that output to settle.
+Xsettled settled end_dly vdd vss sg13g2_dlygate4sd1_1
 Xstrobe_b strobe_b settled clk_low vdd vss sg13g2_nand2_1
 Xstrobe strobe strobe_b vdd vss sg13g2_inv_2
 

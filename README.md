@@ -103,7 +103,7 @@ The comparator and its trim array are drawn by layout/comparator.tcl from the ki
 
 ![Comparator layout](doc/plots/comparator_layout.png)
 
-The converter benches in signoff/dogwood.toml still simulate the comparator's schematic, which no longer carries estimated wire loads. The drawn dp and dn each carry about 21 fF of wiring, so the trim reaches only 15.8 mV at ss_cold on the extracted netlist, and the trim must be resized before the converter simulates the extraction (signoff/pending).
+Every bench of signoff/dogwood.toml simulates the same extracted comparator (86 devices, 11.1 fF of wiring on each integration node, 795 um²). The trim capacitors are drawn as few wide fingers, because each narrow finger brought its own contact to dp and dn. The extracted comparator is slower than its schematic was, because the larger trim and the wiring put 57 fF on each integration node.
 
 ## Using the design
 

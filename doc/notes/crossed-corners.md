@@ -12,49 +12,51 @@ The locked corners pair slow devices with low supply and fast devices with high 
 
 ## Comparator
 
-From comparator_delay and trim, run by `signoff sim benches/crossed.toml` on the comparator as it stands in this project.
+From comparator_delay and trim, run by `signoff sim -j 2 benches/crossed.toml comparator_delay trim` on 2026-12-20 on the drawn and extracted comparator with its wide-finger trim (0.27 um unit). The comparator holds no resistor or capacitor of the kit, so its trim figures at ss_cold_bcs and ff_hot_wcs equal those at ss_cold and ff_hot.
 
 | Corner | 1 mV (ps) | 20 mV (ps) | tau (ps) | node (fF) | input (fF) | power (uW) | span (mV) | step_max (mV) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_high | 592 | 461 | 50 | 36.8 | 8.19 | 268 | 31.07 | 1.04 |
-| ff_hot_low | 444 | 316 | 48 | 37.9 | 8.66 | 217 | 53.24 | 1.76 |
-| ss_cold_bcs | 775 | 499 | 123 | 36.0 | 8.32 | 174 | 26.38 | 0.90 |
-| ss_hot_bcs | 730 | 493 | 91 | 35.5 | 8.30 | 184 | 36.59 | 1.27 |
-| ff_hot_wcs | 372 | 284 | 33 | 38.5 | 8.52 | 330 | 57.32 | 1.86 |
+| ss_cold_high | 742 | 590 | 55 | 56.5 | 10.98 | 343 | 31.78 | 1.09 |
+| ff_hot_low | 519 | 379 | 53 | 57.6 | 11.34 | 268 | 51.49 | 1.82 |
+| ss_cold_bcs | 920 | 622 | 134 | 56.0 | 11.07 | 221 | 26.58 | 0.98 |
+| ss_hot_bcs | 865 | 598 | 103 | 55.5 | 11.07 | 230 | 36.27 | 1.38 |
+| ff_hot_wcs | 443 | 347 | 36 | 58.0 | 11.24 | 403 | 56.71 | 1.90 |
 
-The trim rows hold at every crossing (span at least 24 mV, no step above 2 mV). The decision time misses its budget at the ss crossings as it does at the locked ss corners (comparator-decision-time.md). ff_hot_low puts 8.66 fF on each input, 0.06 fF above the first cut's 8.6 fF.
+The trim rows hold at every crossing (span at least 24 mV, no step above 2 mV). The decision time, the node and the input capacitance miss their budgets at the crossings as they do at the locked corners (comparator-decision-time.md, comparator-layout.md).
+
+The first table of this note, on the schematic comparator before it was drawn, gave spans of 26.4 to 57.3 mV and steps of 0.90 to 1.86 mV at the same crossings.
 
 ## Sequencer
 
-From sequencer_timing, with the real comparator in its loop. The sequencer was run before the calibration hold of the short was added, which changes only the calibration conversion, so its calibration figures are left out here.
+From sequencer_timing, run by `signoff sim -j 5 benches/crossed.toml sequencer_timing` on 2026-12-20 with the extracted comparator in its loop and strobe one delay gate after the register's delayed end (timing-ready-forced-ff.md).
 
 | Figure | ss_cold_high | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| msb_ns | 0.83 | 0.70 | 1.10 | 1.09 | 0.56 |
-| cycle_ps | 840 | 719 | 1092 | 1097 | 575 |
-| loop_ps | 379 | 402 | 604 | 613 | 285 |
-| timeout_ns | 4.71 | 4.81 | 5.08 | 5.17 | 4.61 |
-| track_ns | 2.83 | 2.72 | 2.19 | 2.09 | 3.05 |
-| end_ns | 5.31 | 5.45 | 6.06 | 6.15 | 5.06 |
-| ready_margin_ps | 166 | 181 | 261 | 263 | 128 |
+| msb_ns | 0.96 | 0.76 | 1.23 | 1.20 | 0.62 |
+| cycle_ps | 983 | 781 | 1242 | 1225 | 635 |
+| loop_ps | 397 | 402 | 617 | 621 | 285 |
+| timeout_ns | 4.76 | 4.87 | 5.15 | 5.24 | 4.65 |
+| track_ns | 2.69 | 2.57 | 1.96 | 1.86 | 2.94 |
+| end_ns | 5.39 | 5.53 | 6.18 | 6.28 | 5.13 |
+| ready_margin_ps | 198 | 11 | 280 | 311 | 150 |
 | forced codes right | yes | yes | yes | yes | yes |
 
-The loop misses its 400 ps budget at the ss crossings, as at ss_hot. Every crossing keeps at least 1.8 ns of tracking and 100 ps of ready margin.
+The loop misses its 400 ps budget at the ss crossings, as at ss_hot. Every crossing keeps at least 1.8 ns of tracking. ff_hot_low keeps only 11 ps of ready margin, against at least 100 ps: fast devices at low supply with the slower extracted comparator put a decision just before the timeout ends the conversion, and its code output settles as ready rises. With the schematic comparator the same crossing kept 181 ps.
 
 ## Front end
 
-From bootstrap_ron, cdac_settle, short_settle and dac_gain on the front end as it stands (3.2 um unit, 24 um switch).
+From bootstrap_ron, cdac_settle, short_settle and dac_gain on the front end as it stands (3.2 um unit, 24 um switch). The range_fraction, cp_units and track_error_mv columns are from a rerun of dac_gain on 2026-12-20 with the extracted comparator, whose input puts 10.4 to 11.0 fF on each top plate; the other columns are from the first run on the schematic comparator.
 
 | Corner | ron_max_ohm | msb_settle_diff_ps | short_settle_ps | range_fraction | cp_units | track_error_mv (1.6 V step, 1.8 ns) |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 36.7 | 438 | 1892 | 0.9946 | 1.69 | 3.3 |
-| ff_hot_low | 58.1 | 312 | 2539 | 0.9919 | 2.05 | 4.6 |
-| ss_cold_bcs | 72.0 | 408 | 4496 | 0.9916 | 2.08 | 8.7 |
-| ss_hot_bcs | 74.4 | 424 | 4028 | 0.9918 | 2.06 | 8.7 |
-| ff_hot_wcs | 37.9 | 313 | 1650 | 0.9946 | 1.70 | 3.6 |
+| ss_cold_high | 36.7 | 438 | 1892 | 0.9931 | 1.89 | 3.3 |
+| ff_hot_low | 58.1 | 312 | 2539 | 0.9901 | 2.28 | 4.6 |
+| ss_cold_bcs | 72.0 | 408 | 4496 | 0.9898 | 2.32 | 8.7 |
+| ss_hot_bcs | 74.4 | 424 | 4028 | 0.9900 | 2.30 | 8.7 |
+| ff_hot_wcs | 37.9 | 313 | 1650 | 0.9931 | 1.89 | 3.6 |
 
 The range misses 0.998 at every crossing, as at the locked corners (frontend-top-plate-range.md). The short settles within a period everywhere, which the calibration now relies on.
 
 ## What failed
 
-Nothing stopped working at a crossing. Every miss above is also a miss at a locked corner and stands in signoff/pending there, so no crossing needed a row of its own.
+With the schematic comparator nothing stopped working at a crossing. With the extracted comparator, the ready margin at ff_hot_low falls to 11 ps (sequencer_timing), below the 100 ps of the ready_margin row. It stands in signoff/pending (crossed_ready_margin) until the register load holds off a decision in flight (cdac-step-settling.md, attempt 3). Every other miss above is also a miss at a locked corner and stands in signoff/pending there.

@@ -47,53 +47,51 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every converter figure below is from the schematic: the comparator is drawn and extracted in its own configuration, but the converter benches still simulate its schematic. The figures come from the CI run of commit 569ed6e on 2026-12-20 (`.ci/run` on a clean clone, green in 83 minutes on 8 cores, SIGNOFF OPEN for both configurations). The model figures do not exist yet. Rows still open are listed with their reasons in signoff/pending.
+Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the CI run of commit dc1d709 on 2026-12-21 (`.ci/run` on a clean clone, 93 minutes on 8 cores). That run signed comparator.toml off (SIGNOFF PASS) and ended SIGNOFF FAIL for dogwood.toml, because power and ready_margin failed without a row in signoff/pending. Both now stand there with their reasons, as does every other row still open. The model figures do not exist yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 28.7 | no figure | no figure | 27.1 | schematic, CI run, open |
-| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 28.4 | no figure | 25.5 | 27.8 | schematic, CI run, open |
-| range, from sine_low | 0.998 to 1.003 | 0.9900 | | | 0.9835 | schematic, CI run, open |
-| range, from dac_gain | 0.998 to 1.003 | | 0.9940 | | 0.9917 | schematic, hand run, open |
-| power (125 MS/s) | at most 1.5 mW | 1.24 | | | | schematic, CI run, met |
-| forced_fraction, sine_low | reported | 1.00 | | | 0.00 | schematic, CI run |
-| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | schematic, CI run, met |
-| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / 15 | 1 / 19 | 16 / 16 | schematic, CI run, open |
-| convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 2, 2, 2 | | | | schematic, CI run, met |
-| wake (62.5 / 125 MS/s) | at most 1000 ns | | 709 (largest) | | 355 (least) | schematic, CI run, met |
-| ready_margin, project row (least over both speeds) | at least 100 ps | | | | 111 | schematic, CI run, met |
-| trim_span | at least 24 mV | 43.8 | 27.8 | 38.6 | 60.8 | schematic, CI run, met |
-| trim_span, drawn comparator | at least 24 mV | 25.2 | 15.8 | 21.8 | 35.1 | extracted layout, CI run, open |
-| trim_step | at most 2 mV | 1.48 | 0.97 | 1.34 | 2.00 | schematic, CI run, met |
-| offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | schematic, CI run, met, -1.29 to -0.02 over all corners |
-| offset_untrimmed (10 seeds a corner) | reported | | | | | schematic, CI run, -6.2 to 7.1 over all corners |
-| standby | at most 10 uA | | | | 6.67 | schematic, CI run, met |
-| stress, project row | at most 1.65 V | | | | 1.557 | schematic, CI run, met |
-| comparator DRC, LVS, extraction, planted layout fault | clean, match, caught | pass | | | | extracted layout, CI run |
+| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | no figure | no figure | no figure | 30.5 | extracted comparator, CI run, open |
+| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | no figure | 22.6 | no figure | no figure | extracted comparator, CI run, open |
+| range, from sine_low | 0.998 to 1.003 | | | | 0.9891 | extracted comparator, CI run, open |
+| range, from dac_gain | 0.998 to 1.003 | 0.9918 | 0.9928 | 0.9929 | 0.9901 | extracted comparator, hand run, open |
+| power (125 MS/s) | at most 1.5 mW | 1.22, record refused | | | | extracted comparator, CI run, open |
+| forced_fraction, sine_low | reported | | | | 0.73 | extracted comparator, CI run |
+| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 3 | | | | extracted comparator, CI run, open |
+| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 3 | 1 / 16 | 1 / 16 | 1 / 2 | extracted comparator, CI run, open |
+| convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 3, 3, 3 | | | | extracted comparator, CI run, open |
+| wake (62.5 / 125 MS/s) | at most 1000 ns | | 711 (largest) | | 355 (least) | extracted comparator, CI run, met |
+| ready_margin, project row (least over both speeds) | at least 100 ps | 173 | 215 | -13.7 | 112 | extracted comparator, CI run, open |
+| trim_span | at least 24 mV | 40.8 | 26.6 | 36.3 | 56.7 | extracted comparator, CI run, met |
+| trim_step | at most 2 mV | 1.43 | 0.98 | 1.38 | 1.90 | extracted comparator, CI run, met |
+| offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | extracted comparator, CI run, met, -1.98 to -0.02 over all corners |
+| offset_untrimmed (10 seeds a corner) | reported | | | | | extracted comparator, CI run, -1.59 to 4.08 over all corners |
+| standby | at most 10 uA | | | | 6.69 | extracted comparator, CI run, met |
+| stress, project row | at most 1.65 V | | | | 1.557 | CI run, met |
+| comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | extracted layout, CI run, SIGNOFF PASS |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 
-"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. The convert records hold at least 111 ps of margin, but the sine records show the fault at ss_cold and ss_hot, and the tt sine records printed margins of only 98 ps (sine_low) and 25 ps (sine_high), so the margin depends on the codes. Every conversion is forced by the timeout at tt and at the ss corners. At ff_hot every conversion ends on its own by 4.37 ns and the SNDR is still 27.1 dB, because the comparator fires about 110 ps after a bit line rises while a weight-32 DAC step needs about 400 ps to settle (doc/notes/cdac-step-settling.md).
+"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. Every conversion is forced by the timeout at tt and at the ss corners, and most at ff_hot, so a decision often lands just before the timeout ends the conversion and moves a code output as ready rises. The convert records show the same fault as a negative ready margin at ss_hot. The extracted comparator is slower than its schematic, so six decisions fit before the timeout at tt where seven did, which puts convert_tt and convert_mismatch at 3 LSB. At ff_hot it leaves the weight-32 DAC step time to settle, and convert there improved from 16 to 2 LSB.
 
-![Spectrum of the sine_low record at tt](doc/plots/spectrum_tt.png)
+![Spectrum of the sine_low record at ff_hot](doc/plots/spectrum_ff_hot.png)
 
-The spectrum is still the first cut's sine_low record at tt (CI run of commit 76c635a), because `make spectrum` was not rerun on the reworked converter.
+The spectrum is the sine_low record at ff_hot of the CI run of commit dc1d709, the only sine_low record of that run that the measurement accepted. `make spectrum` runs the same bench at tt and writes doc/plots/spectrum_tt.png.
 
-Block figures from the two block benches that the sign-off runs at every corner, as stretch rows that gate nothing (CI run of commit 569ed6e). The other block benches are hand runs and are not run by the sign-off, because no row uses them.
+Block figures from the two block benches that the sign-off runs at every corner, as stretch rows that gate nothing (CI run of commit dc1d709, extracted comparator). The other block benches are hand runs and are not run by the sign-off, because no row uses them.
 
 | Bench | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| comparator_delay | decision for 1 mV (ps) | 500 at ss | 460 | 750 | 706 | 357 |
-| comparator_delay | decision for 20 mV (ps) | 275 at ss | 337 | 482 | 477 | 272 |
-| comparator_delay | regeneration time constant (ps) | 75 at ss | 47 | 118 | 88 | 32 |
-| comparator_delay | integration node (fF) | 20 | 35.3 | 34.2 | 33.7 | 36.3 |
-| comparator_delay | input capacitance, clock low (fF) | 8.6 | 8.44 | 8.32 | 8.30 | 8.52 |
-| comparator_noise | input noise, .noise estimate (uV rms), hand run before the wire loads were dropped | 500 | 264 | 212 | 295 | 324 |
-| sequencer_timing | MSB stored after clk (ns) | 0.6 | 0.71 | 1.07 | 1.06 | 0.54 |
-| sequencer_timing | cycle for a 20 mV residue (ps) | 675 | 713 | 1061 | 1064 | 551 |
-| sequencer_timing | loop gates (ps) | 400 at ss_hot | 375 | 588 | 595 | 273 |
+| comparator_delay | decision for 1 mV (ps) | 500 at ss | 574 | 920 | 865 | 443 |
+| comparator_delay | decision for 20 mV (ps) | 275 at ss | 435 | 622 | 598 | 347 |
+| comparator_delay | regeneration time constant (ps) | 75 at ss | 54 | 134 | 103 | 36 |
+| comparator_delay | integration node (fF) | 20 | 57.1 | 56.0 | 55.5 | 58.0 |
+| comparator_delay | input capacitance, clock low (fF) | 8.6 | 11.17 | 11.07 | 11.07 | 11.24 |
+| sequencer_timing | MSB stored after clk (ns) | 0.6 | 0.81 | 1.23 | 1.21 | 0.62 |
+| sequencer_timing | cycle for a 20 mV residue (ps) | 675 | 827 | 1247 | 1230 | 633 |
+| sequencer_timing | loop gates (ps) | 400 at ss_hot | 395 | 621 | 624 | 284 |
 | sequencer_timing | timeout at 125 MS/s (ns) | 5.9 | 4.82 | 5.15 | 5.24 | 4.65 |
-| sequencer_timing | tracking window at 125 MS/s (ns) | 1.8 | 2.61 | 1.95 | 1.85 | 2.94 |
-| dac_gain | tracking time constant (ps), hand run | | | 376 | | 296 |
+| sequencer_timing | tracking window at 125 MS/s (ns) | 1.8 | 2.61 | 1.96 | 1.86 | 2.94 |
+| dac_gain | tracking time constant (ps), hand run | | 298 | 376 | 378 | 296 |
 
 The comparator and the loop miss their budgets at the ss corners, so only four decisions fit before the timeout there and six at tt. doc/notes/ records each design failure with its cause and fix, and doc/notes/crossed-corners.md the block benches at the crossed corners.
 
@@ -117,7 +115,7 @@ Run the converter on a full-scale sine at the typical corner and plot its spectr
 make spectrum
 ```
 
-The sine run alone takes about 48 minutes of one core.
+The sine run alone takes about 46 minutes of one core.
 
 Run the project's own tests (the measurements and the search logic's leakage):
 

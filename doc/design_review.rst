@@ -75,8 +75,8 @@ A second reading of the plan and the specification found four more cases. Each i
    * - SR1
      - Every row must hold with the extracted comparator, but the configuration is of kind models and every bench simulates the hand-written comparator, so a layout that unbalances the integration nodes or fails LVS would pass CI.
      - serious
-     - Not built yet. The comparator and trim array get a configuration of kind analog with DRC, LVS and extraction, and every bench that holds the comparator then simulates the netlist extracted in the same run.
-     - Listed in signoff/pending (``comparator_layout``).
+     - The comparator and trim array have a configuration of kind analog (signoff/comparator.toml) with DRC, LVS and extraction, and signoff/dogwood.toml gives the comparator the same layout with parasitics = "c", so every bench that holds the comparator simulates the netlist extracted in the same run.
+     - The CI run of commit dc1d709: comparator.toml SIGNOFF PASS, and every dogwood bench on the extracted comparator. The planted layout fault tests/faults/comparator_pair_gates_swapped.patch is caught by LVS, and tests/faults/trim_bit4_half.patch, which changes layout and schematic alike, by trim_step.
    * - SR2
      - The search is clocked by strobe and reads code7, which the register changes a few hundred picoseconds earlier. With an ordinary input delay the flow would report positive slack on a path that fails in silicon, and the co-simulation has no gate delays.
      - serious

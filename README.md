@@ -67,7 +67,7 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | extracted comparator, CI run, met, -1.98 to -0.02 over all corners |
 | offset_untrimmed (10 seeds a corner) | reported | | | | | extracted comparator, CI run, -1.59 to 4.08 over all corners |
 | standby | at most 10 uA | | | | 6.69 | extracted comparator, CI run, met |
-| stress, project row | at most 1.65 V | | | | 1.557 | CI run, met |
+| stress, project row | at most 1.65 V | | | | 1.557 | schematic bootstrap, CI run, met |
 | comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | extracted layout, CI run, SIGNOFF PASS |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 

@@ -8,6 +8,7 @@
 .include ../netlists/bitcell.spice
 .include ../netlists/arm.spice
 .include ../netlists/loop.spice
+.include ../netlists/timer.spice
 .include ../netlists/timing.spice
 .include ../netlists/register.spice
 .include ../netlists/sequencer.spice
@@ -15,7 +16,9 @@
 .param vdd=1.2
 .param speed=1
 .param period={speed > 0.5 ? 8e-9 : 16e-9}
-.param t1=4e-9
+* let the timer wake before the timed conversions, about 80 ns
+.param warm={speed > 0.5 ? 10 : 5}
+.param t1={4e-9 + warm*period}
 .param t2={t1+period}
 .param t3={t1+2*period}
 .param t4={t1+3*period}
@@ -26,7 +29,7 @@
 Vdd vdd 0 {vdd}
 Vspeed speed 0 {speed*vdd}
 Vpd pd_src 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
-Vclk clk_src 0 PULSE(0 {vdd} {t1} 50p 50p {period/2-50p} {period})
+Vclk clk_src 0 PULSE(0 {vdd} 4e-9 50p 50p {period/2-50p} {period})
 Vcal cal_src 0 PWL(0 0 {t5-1.2e-9} 0 {t5-1.15e-9} {vdd} {t5+6.6e-9} {vdd} {t5+6.65e-9} 0)
 Vcal_done done_src 0 PWL(0 {vdd} {t5-1.2e-9} {vdd} {t5-1.15e-9} 0 {t5+6.6e-9} 0 {t5+6.65e-9} {vdd})
 Xclk_buf clk clk_src vdd 0 sg13g2_buf_4
@@ -79,11 +82,13 @@ Csh sh 0 5f
 
 * residue fixture, a bench stimulus only
 * An ideal MCS DAC forms the residue from the bit lines. Its size is limited to the lim level
-* (20 mV, 1 mV in the calibration conversion) with the sign kept, so every decision sees the
-* same residue, and it reaches the comparator through the DAC's source impedance.
+* with the sign kept, and it reaches the comparator through the DAC's source impedance. The
+* limit is 20 mV for the first six decisions, and 6 mV and 3 mV for the seventh and eighth,
+* the most they can see. The calibration conversion sees 1 mV.
 Vxin xin 0 PWL(0 0.39453 {t2-1e-9} 0.39453 {t2-0.99e-9} -0.39453 {t3-1e-9} -0.39453 {t3-0.99e-9} 0.33203
 + {t4-1e-9} 0.33203 {t4-0.99e-9} -0.2 {t5-1e-9} -0.2 {t5-0.99e-9} 0.1)
-Vlim lim 0 PWL(0 0.02 {t5-1e-9} 0.02 {t5-0.99e-9} 0.001)
+Vlim lim_base 0 PWL(0 0.02 {t5-1e-9} 0.02 {t5-0.99e-9} 0.001)
+Blim lim 0 V=V(st1) > {0.9*vdd} ? min(V(lim_base), 0.003) : (V(st2) > {0.9*vdd} ? min(V(lim_base), 0.006) : V(lim_base))
 Bres res 0 V=0.8*(V(xin) - ( (V(bp7)-V(bn7))*0.5 + (V(bp6)-V(bn6))*0.25 + (V(bp5)-V(bn5))*0.125
 + + (V(bp4)-V(bn4))*0.0625 + (V(bp3)-V(bn3))*0.03125 + (V(bp2)-V(bn2))*0.015625
 + + (V(bp1)-V(bn1))*0.0078125 ) / {vdd})
@@ -119,6 +124,8 @@ Bcode code 0 V=(128*V(code7)+64*V(code6)+32*V(code5)+16*V(code4)+8*V(code3)+4*V(
 .csparam half={vdd/2}
 .csparam high={0.9*vdd}
 .csparam low={0.1*vdd}
+.csparam tedge={t1-1e-9}
+.csparam fast_stop={t5+8e-9}
 .csparam tc1={t1}
 .csparam tc2={t2}
 .csparam tc3={t3}
@@ -129,18 +136,18 @@ Bcode code 0 V=(128*V(code7)+64*V(code6)+32*V(code5)+16*V(code4)+8*V(code3)+4*V(
 
 .control
 set num_threads=1
-save clk clkc trk sh strobe ready valid xseq.timeout st7 st6 st5 st4 st3 st2 st1 st0 code
+save clk clkc trk sh strobe ready valid xseq.timeout xseq.xtiming.grant xseq.xtiming.expire xseq.ld st7 st6 st5 st4 st3 st2 st1 st0 code
 + code7 code6 code5 code4 code3 code2 code1 code0
 
-echo "sequencer_timing: five conversions at 125 MS/s"
-tran 20p 44n
+echo "sequencer_timing: five conversions at 125 MS/s after the timer has woken"
+tran 20p $&fast_stop
 
 * clock edges
-meas tran e1 when v(clk)=$&half rise=1 td=3n
-meas tran e2 when v(clk)=$&half rise=2 td=3n
-meas tran e3 when v(clk)=$&half rise=3 td=3n
-meas tran e4 when v(clk)=$&half rise=4 td=3n
-meas tran e5 when v(clk)=$&half rise=5 td=3n
+meas tran e1 when v(clk)=$&half rise=1 td=$&tedge
+meas tran e2 when v(clk)=$&half rise=2 td=$&tedge
+meas tran e3 when v(clk)=$&half rise=3 td=$&tedge
+meas tran e4 when v(clk)=$&half rise=4 td=$&tedge
+meas tran e5 when v(clk)=$&half rise=5 td=$&tedge
 
 * decisions stored, first two conversions
 foreach bit 7 6 5 4
@@ -180,10 +187,14 @@ let compare_ps = vecmax(compares)*1e12
 let loop_ps = vecmax(loops)*1e12
 
 * timeout, forced in the third and fourth conversions only
-meas tran fire3 when v(xseq.timeout)=$&half rise=1 td=$&tc3
-meas tran fire4 when v(xseq.timeout)=$&half rise=1 td=$&tc4
+meas tran fire3 when v(xseq.xtiming.grant)=$&half rise=1 td=$&tc3
+meas tran fire4 when v(xseq.xtiming.grant)=$&half rise=1 td=$&tc4
 meas tran quiet max v(xseq.timeout) from=$&tc1 to=$&tc3
 let timeout_ns = max(fire3 - e3, fire4 - e4)*1e9
+let timeout_early_ns = min(fire3 - e3, fire4 - e4)*1e9
+meas tran ask3 when v(xseq.xtiming.expire)=$&half rise=1 td=$&tc3
+meas tran ask4 when v(xseq.xtiming.expire)=$&half rise=1 td=$&tc4
+let request_ns = max(ask3 - e3, ask4 - e4)*1e9
 let timeout_quiet_v = quiet
 
 * sampling switch, tracking and end of conversion
@@ -209,6 +220,12 @@ let end2 = max(trk_up2, max(strobe_up2, ready_up2)) - e2
 let end3 = max(trk_up3, max(strobe_up3, ready_up3)) - e3
 let end4 = max(trk_up4, max(strobe_up4, ready_up4)) - e4
 let end_ns = max(max(end1, end2), max(end3, end4))*1e9
+
+* register closed and tracking started after the grant, timed-out conversions
+meas tran close3 when v(xseq.ld)=$&half fall=1 td=$&tc3
+meas tran close4 when v(xseq.ld)=$&half fall=1 td=$&tc4
+let close_ps = max(close3 - fire3, close4 - fire4)*1e12
+let track_start_ps = max(trk_up3 - fire3, trk_up4 - fire4)*1e12
 
 * code outputs settled before ready, second conversion
 * A bit has settled once it stays within 0.1 vdd of the level it holds 1 ns after ready.
@@ -247,7 +264,7 @@ let cal_end_ns = (cal_strobe - e5)*1e9
 let ready_cal_v = cal_ready
 let break_ps = min(sh_up - trk_down_cal, trk_up_cal - sh_down)*1e12
 
-print msb_ns cycle_ps compare_ps loop_ps timeout_ns track_ns open_ps end_ns
+print msb_ns cycle_ps compare_ps loop_ps timeout_ns timeout_early_ns request_ns track_ns open_ps end_ns close_ps track_start_ps
 print ready_margin_ps strobe_margin_ps forced_code_ok code1 code2 code3 code4
 print msb_cal_ns cal_end_ns ready_cal_v break_ps
 
@@ -269,17 +286,34 @@ end
 echo "sequencer_timing: the same conversions at 62.5 MS/s"
 alterparam speed=0
 reset
-tran 50p 68n
-meas tran slow_e4 when v(clk)=$&half rise=4 td=3n
-meas tran slow_fire4 when v(xseq.timeout)=$&half rise=1 td=52n
-meas tran slow_code1 find v(code) at=20n
-meas tran slow_code2 find v(code) at=36n
-meas tran slow_code4 find v(code) at=67.9n
-meas tran slow_trk_up4 when v(trk)=$&half rise=1 td=52n
+let slow_stop = 4e-9 + 9*16e-9
+tran 50p $&slow_stop
+let slow_t1 = 4e-9 + 5*16e-9
+let slow_t2 = slow_t1 + 16e-9
+let slow_t3 = slow_t1 + 32e-9
+let slow_t4 = slow_t1 + 48e-9
+let slow_t5 = slow_t1 + 64e-9
+let slow_edge = slow_t1 - 1e-9
+let slow_last = slow_t5 - 0.1e-9
+meas tran slow_e4 when v(clk)=$&half rise=4 td=$&slow_edge
+meas tran slow_fire4 when v(xseq.xtiming.grant)=$&half rise=1 td=$&slow_t4
+meas tran slow_code1 find v(code) at=$&slow_t2
+meas tran slow_code2 find v(code) at=$&slow_t3
+meas tran slow_code4 find v(code) at=$&slow_last
+meas tran slow_trk_up4 when v(trk)=$&half rise=1 td=$&slow_t4
 let timeout_slow_ns = (slow_fire4 - slow_e4)*1e9
-* the fifth sampling edge is at 68 ns, just past the end of this run
-let track_slow_ns = (68e-9 - slow_trk_up4)*1e9
+
+* last two decisions at the residues they see, first two conversions
+meas tran slow_e2 when v(clk)=$&half rise=2 td=$&slow_edge
+foreach bit 2 1 0
+  meas tran first$bit when v(st$bit)=$&half rise=1 td=$&slow_t1
+  meas tran second$bit when v(st$bit)=$&half rise=1 td=$&slow_e2
+end
+let seventh_ps = max(first1 - first2, second1 - second2)*1e12
+let eighth_ps = max(first0 - first1, second0 - second1)*1e12
+* the fifth sampling edge ends this run
+let track_slow_ns = (slow_t5 - slow_trk_up4)*1e9
 let codes_slow_ok = abs(slow_code1 - 178) lt 0.5 and abs(slow_code2 - 77) lt 0.5 and abs(slow_code4 - 128) lt 0.5
-print timeout_slow_ns track_slow_ns codes_slow_ok slow_code1 slow_code2 slow_code4
+print timeout_slow_ns track_slow_ns seventh_ps eighth_ps codes_slow_ok slow_code1 slow_code2 slow_code4
 .endc
 .end

@@ -132,3 +132,44 @@ The first cut's measurements changed the timing plan and its budgets, and the re
      - serious
      - The model must hold the conversion time and force bits exactly as the logic does, and print its forced fraction beside the transistors'.
      - Not built yet. The model stands in signoff/pending (``model``) with that rule. The transistor benches already print ``forced_fraction``.
+
+Review of the timing plan after the drawn comparator
+----------------------------------------------------
+
+With the extracted comparator the converter decided six bits at tt and four at ss before a timeout built from gate delays, and a decision that landed just before that timeout moved a code output after ready. The timing plan was revised and reviewed again by arithmetic and small behavioural runs of the timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV6
+     - The cycle was budgeted as seven 20 mV decisions, but the seventh decision never sees more than 12.5 mV and the eighth never more than 6.25 mV, so at the budget 88 % of a sine would be forced at a 5.9 ns timeout.
+     - serious
+     - The cycle is budgeted at the residues that occur, about 667 ps for 20 mV at ss.
+     - sequencer_timing limits the seventh and eighth decisions to 6 mV and 3 mV and prints their cycles (``seventh_ps``, ``eighth_ps``) at every corner, timed at 62.5 MS/s where no timeout cuts them. The stretch row ``budget_cycle`` holds the 20 mV cycle to 667 ps, and sine_low and sine_high print ``forced_fraction``.
+   * - RV7
+     - A 40 fF integration node gives about 525 ps for 20 mV at ss_cold (6.1 ps a fF), not 430 ps, and a 23 fF node reached only 16.5 mV of trim.
+     - serious
+     - The comparator budget is derived from the node, at most 36 fF extracted and about 490 ps for 20 mV, and the ss rows of sndr_low, sndr_high and convert are stated as at risk.
+     - comparator_delay at every corner (stretch rows ``budget_node_cap``, ``budget_decision_20mv`` and ``budget_decision_1mv``).
+   * - RV8
+     - Blocking captures with the timeout leaves a capture cut off half way, which the bit cell's keeper finishes after the register has closed, so a code output moves after ready.
+     - serious
+     - A mutual-exclusion element decides between the timeout and the loop's decision, the conversion ends on its settled grant, the grant turns the capture footer off, and ready waits for completion detection on every code output.
+     - The arbiter in netlists/timing.spice and the completion detector in netlists/register.spice. end_sweep releases a held decision across the timeout in 10 ps steps at every corner (row ``ready_sweep``), convert holds ``ready_margin`` at every corner and both speeds, and the sine records are read only if no code output moves after ready.
+   * - RV9
+     - From ss to ff_hot the loop shrinks to 0.46 of its time and the DAC steps only to 0.65 to 0.71, so at ff_hot the next comparison ends its integration before the weight-32 step has settled.
+     - serious
+     - The capture and DAC step to a quarter LSB must finish before the next integration ends, at every corner.
+     - benches/dac_race.sp prints the margin of the three steps in hand runs (doc/notes/cdac-race.md). Faster drivers left -10 ps at tt and -34 ps at ff_hot and are not in the netlists, so the race stands in signoff/pending (``dac_race``).
+   * - RV10
+     - A dual-slope timer with k = 2.2 lands at 5.91 to 6.03 ns once the clock input and detector delays are added, multiplies duty-cycle error by 1.45, and a ratio 4.5 % low alone reaches 5.9 ns.
+     - moderate
+     - Both slopes start at rising edges with two capacitors used in turn, k is chosen from the whole path, and the timeout is held by a row at every corner and over mismatch samples.
+     - netlists/timer.spice starts both slopes at rising edges with two capacitors in turn (k = 1.56). Rows ``timeout`` and ``timeout_early`` at every corner and with three mismatch samples at tt, and sequencer_timing at the crossed corners (doc/notes/crossed-corners.md).
+

@@ -7,6 +7,7 @@
 .include bitcell.spice
 .include arm.spice
 .include loop.spice
+.include timer.spice
 .include timing.spice
 .include register.spice
 .include sequencer.spice

@@ -1,6 +1,6 @@
 * Comparator clock loop
 
-.subckt loop outp outn go clkc phase phase_b eval vdd vss
+.subckt loop outp outn go stop clkc phase phase_b eval idle vdd vss
 
 * detect a decision
 * The strong pull-downs set a low switching point, so a rising comparator output is seen early.
@@ -22,10 +22,15 @@ Xclk_n clkc fire_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 * drive arm phase and capture footer
 * A buffered copy keeps the arm and footer load off clkc. The footer closes every capture
 * stack while the comparator resets, so a cell armed in that phase never sees the old decision.
+* While it is closed the stacks are held at vdd, so a decision that comes after a granted
+* timeout shares no charge with a capture node and moves no bit line while the register loads.
 Xcopy_p phase_b clkc vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 Xcopy_n phase_b clkc vss vss sg13_lv_nmos w=0.8u l=0.13u
-Xphase_p phase phase_b vdd vdd sg13_lv_pmos w=3u l=0.13u
-Xphase_n phase phase_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xphase_p1 phase_m stop vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ two in series, twice the width of a single pull-up
+Xphase_p2 phase phase_b phase_m vdd sg13_lv_pmos w=6u l=0.13u ng=2
+Xphase_n1 phase phase_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xphase_n2 phase stop vss vss sg13_lv_nmos w=1.5u l=0.13u $ a granted timeout turns the footer off at once
 Xfooter eval phase vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ shared by all eight cells, one stack conducts at a time
+Xfooter_p eval phase vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ lifts the stacks to vdd within the reset
 
 .ends loop

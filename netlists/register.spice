@@ -16,6 +16,21 @@ Xkeep_n m q vss vss sg13_lv_nmos w=0.15u l=1u
 
 .ends regbit
 
+.subckt railcheck q rail vdd vss
+
+* sense the output near each rail
+* The two inverters trip at about a third and two thirds of the supply, so an output between
+* them reads as moving. Minimum lengths keep each detector within an inverter delay of q.
+Xhigh_p high q vdd vdd sg13_lv_pmos w=1u l=0.13u $ strong pull-up, high falls once q is well above mid-supply
+Xhigh_n high q vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xlow_p low q vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+Xlow_n low q vss vss sg13_lv_nmos w=1u l=0.13u $ strong pull-down, low rises once q is well below mid-supply
+
+* flag an output at either rail
+Xrail rail low high vdd vss sg13g2_nand2b_1
+
+.ends railcheck
+
 .subckt regform above_p above_n xn d vdd vss
 
 * invert the code bit, (above_p or above_n) nand xn
@@ -32,7 +47,7 @@ Xdn_n3 dn_m above_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 .subckt register bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1
 + xn6 xn5 xn4 xn3 xn2 xn1 xn0 cal_done sample sample_b ld ld_b strobe_b
-+ code7 code6 code5 code4 code3 code2 code1 code0 ready vdd vss
++ code7 code6 code5 code4 code3 code2 code1 code0 ready complete vdd vss
 
 * form each code bit, forcing a timed-out conversion
 * A bit reads 1 if its cell stored p, or if it is the pending cell (the cell above has
@@ -54,6 +69,19 @@ Xbit3 d3 ld ld_b code3 vdd vss regbit
 Xbit2 d2 ld ld_b code2 vdd vss regbit
 Xbit1 d1 ld ld_b code1 vdd vss regbit
 Xbit0 d0 ld ld_b code0 vdd vss regbit
+
+* detect completion, every code output at a rail
+Xrail7 code7 rail7 vdd vss railcheck
+Xrail6 code6 rail6 vdd vss railcheck
+Xrail5 code5 rail5 vdd vss railcheck
+Xrail4 code4 rail4 vdd vss railcheck
+Xrail3 code3 rail3 vdd vss railcheck
+Xrail2 code2 rail2 vdd vss railcheck
+Xrail1 code1 rail1 vdd vss railcheck
+Xrail0 code0 rail0 vdd vss railcheck
+Xupper_b upper_b rail7 rail6 rail5 rail4 vdd vss sg13g2_nand4_1
+Xlower_b lower_b rail3 rail2 rail1 rail0 vdd vss sg13g2_nand4_1
+Xcomplete complete upper_b lower_b vdd vss sg13g2_nor2_1
 
 * hold cal_done from the sampling edge, then carry it with the code
 * The flag is carried through one more conversion, because the first conversion after the

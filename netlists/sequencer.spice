@@ -5,8 +5,8 @@
 + code7 code6 code5 code4 code3 code2 code1 code0 strobe ready vdd vss
 
 * time the conversion and fire the comparator
-Xtiming clk speed pd cal xp7 xn7 xp0 xn0 trk sample sample_b sh go rst_b ld ld_b strobe strobe_b timeout vdd vss timing
-Xloop outp outn go clkc phase phase_b eval vdd vss loop
+Xtiming clk speed pd cal xp7 xn7 xp0 xn0 idle complete trk sample sample_b sh go stop rst_b ld ld_b strobe strobe_b timeout vdd vss timing
+Xloop outp outn go stop clkc phase phase_b eval idle vdd vss loop
 
 * place the MSB cell, armed for the whole conversion
 Xbit7 outp outn eval rst_b bp7 bn7 xp7 xn7 vdd vss bitcell drive=1.5
@@ -30,7 +30,7 @@ Xbit0 outp outn foot0 rst_b bp0 bn0 xp0 xn0 vdd vss bitcell
 * hold the code
 Xreg bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn7 bn6 bn5 bn4 bn3 bn2 bn1
 + xn6 xn5 xn4 xn3 xn2 xn1 xn0 cal_done sample sample_b ld ld_b strobe_b
-+ code7 code6 code5 code4 code3 code2 code1 code0 ready vdd vss register
++ code7 code6 code5 code4 code3 code2 code1 code0 ready complete vdd vss register
 
 * add wire loads
 Xw_outp outp vss cparasitic c=3f

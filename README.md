@@ -1,6 +1,6 @@
 # dogwood-lane
 
-dogwood-lane is one channel of a 32-way time-interleaved receiver ADC on IHP SG13G2: an 8-bit asynchronous SAR converter at 125 MS/s (or 62.5 MS/s, chosen by the speed pin) built from sg13_lv devices. A bootstrapped switch on each side samples the input onto the top plates of a binary cap_cmim DAC. Merged-capacitor switching about the 0.4 V midpoint keeps the comparator's common mode near 0.6 V. A StrongARM comparator carries a 6-bit differential trim of switched MOS capacitors on its integration nodes, and at every wake-up a binary search with seven votes a bit finds the trim code that cancels the channel's own comparator offset. Custom dynamic gates sequence the bits without a fast clock, and a timeout started at the falling clock edge, lengthened by the speed pin at 62.5 MS/s, forces the remaining bits so that every code completes before the next sampling edge. A forced code sets the pending bit to 1 and every bit below it to 0, so it lies in the middle of the interval still open.
+dogwood-lane is one channel of a 32-way time-interleaved receiver ADC on IHP SG13G2: an 8-bit asynchronous SAR converter at 125 MS/s (or 62.5 MS/s, chosen by the speed pin) built from sg13_lv devices. A bootstrapped switch on each side samples the input onto the top plates of a binary cap_cmim DAC. Merged-capacitor switching about the 0.4 V midpoint keeps the comparator's common mode near 0.6 V. A StrongARM comparator carries a 6-bit differential trim of switched MOS capacitors on its integration nodes, and at every wake-up a binary search with seven votes a bit finds the trim code that cancels the channel's own comparator offset. Custom dynamic gates sequence the bits without a fast clock. A timer takes the timeout from the clock period (about 5.6 ns at 125 MS/s and 11 ns at 62.5 MS/s), an arbiter decides between that timeout and a decision in flight, and the granted timeout forces the remaining bits, so every code completes before the next sampling edge and no decision is cut off half way. A forced code sets the pending bit to 1 and every bit below it to 0, so it lies in the middle of the interval still open.
 
 ```
  vinp ─50Ω─┬─[bootstrap]─┬─ topp ─┬───────────────┐
@@ -37,9 +37,10 @@ Each block is one hand-written subcircuit in netlists/, with the reason for each
 | cdac | one side: binary cap_cmim array (weights 64 to 1 of a 15.9 fF unit, no dummy, common-centroid order), bottom-plate switches to vref, vmid and vss with their drivers, vref and vmid decoupling |
 | comparator | StrongARM latch with an NMOS input pair, the 6-bit differential trim of switched MOS capacitors on both integration nodes, output inverters, drawn in Magic by layout/comparator.tcl |
 | bitcell, arm | static bit cell with a capture stack on a shared footer (8 placed), and the stage that arms the next cell from the bit lines of the cell above (7 placed) |
-| loop | comparator clock loop: valid detection, firing gate and clock driver, three gates each way |
-| timing | clock gating in power-down, conversion and permission latches, timeout chain, calibration hold of the short, register load window, track control, strobe |
-| register | code register that forms forced codes, cal_done sampled per conversion, ready |
+| loop | comparator clock loop: valid detection, firing gate and clock driver, three gates each way, and the capture footer that a granted timeout turns off |
+| timer | two MIM capacitors used in turn, each charged by a current for a whole period and discharged by 1.56 times that current from the next rising edge, so the timeout is a fixed fraction of the period, with a bias from a kit resistor that is off in power-down |
+| timing | clock gating in power-down, conversion and permission latches, the arbiter between the timeout and the loop's decision, end of conversion, calibration hold of the short, register load window, track control, strobe once every code output is at a rail |
+| register | code register that forms forced codes, completion detection on every code output, cal_done sampled per conversion, ready |
 
 ## Calibration
 

@@ -8,7 +8,8 @@ Convert bench: wake-up, calibration and a DC staircase
 .param period={16n - 8n*speed}
 .param release={2.75*period}
 .param first={46.5*period}
-.param stop={63*period}
+* run four periods past the staircase, because calibration takes about six periods more at the ss corners
+.param stop={67*period}
 
 * Supplies, reference through 5 ohm and midpoint through 50 ohm
 vvdd vdd 0 {vdd}
@@ -61,7 +62,8 @@ c2 code2 0 10f
 c1 code1 0 10f
 c0 code0 0 10f
 
-.option method=gear
+* shunt every node by 10 Gohm, because the operating point does not converge at ss_cold without it
+.option method=gear rshunt=1e10
 .save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xsequence.xp0) v(xdut.xsequence.xn0) v(xdut.xsequence.timeout)
 
 .tran 50p {stop}

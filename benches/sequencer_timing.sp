@@ -133,6 +133,8 @@ Bcode code 0 V=(128*V(code7)+64*V(code6)+32*V(code5)+16*V(code4)+8*V(code3)+4*V(
 .csparam tc5={t5}
 .csparam before_cal={t5-1.7e-9}
 .csparam after_cal={t5+6.5e-9}
+.csparam cal_from={t5+0.6e-9}
+.csparam cal_to={t5+7.8e-9}
 
 .control
 set num_threads=1
@@ -253,7 +255,7 @@ let forced_code_ok = abs(code3 - 168) lt 0.5 and abs(code4 - 128) lt 0.5
 * tracking resumes as cal falls.
 meas tran cal7 when v(st7)=$&half rise=1 td=$&tc5
 meas tran cal_strobe when v(strobe)=$&half rise=1 td=$&tc5
-meas tran cal_ready max v(ready) from=$&tc5+0.6n to=43.8n
+meas tran cal_ready max v(ready) from=$&cal_from to=$&cal_to
 meas tran sh_up when v(sh)=$&half rise=1 td=$&before_cal
 let trk_high = (v(trk) gt $&half) * (time lt sh_up)
 let trk_down_cal = vecmax(trk_high * time)

@@ -48,53 +48,55 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the CI run of commit dc1d709 on 2026-12-21 (`.ci/run` on a clean clone, 93 minutes on 8 cores). That run signed comparator.toml off (SIGNOFF PASS) and ended SIGNOFF FAIL for dogwood.toml, because power and ready_margin failed without a row in signoff/pending. Both now stand there with their reasons, as does every other row still open. The model figures do not exist yet.
+Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the CI run of commit d539da6 on 2026-12-21 (`.ci/run` on a clean clone, 74 minutes on 8 cores, 495 CPU-minutes). That run signed comparator.toml off (SIGNOFF PASS) and ended SIGNOFF FAIL for dogwood.toml. convert_mismatch read 3 LSB in one sample, ready_sweep missed at tt, the timeout rows over mismatch missed, and the operating point of the converter benches at ss_cold and 125 MS/s did not converge, so wake and ready_margin had no value there and the convert record at ss_hot ended after 8 conversions. The commit after it shunts every node of the converter decks by 10 Gohm, which lets the operating point converge at ss_cold, runs the convert bench four periods longer, and lists the other rows in signoff/pending. Hand runs of that commit's convert bench are in doc/notes/timing-end-of-conversion.md. The model figures do not exist yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | no figure | no figure | no figure | 30.5 | extracted comparator, CI run, open |
-| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | no figure | 22.6 | no figure | no figure | extracted comparator, CI run, open |
-| range, from sine_low | 0.998 to 1.003 | | | | 0.9891 | extracted comparator, CI run, open |
-| range, from dac_gain | 0.998 to 1.003 | 0.9918 | 0.9928 | 0.9929 | 0.9901 | extracted comparator, hand run, open |
-| power (125 MS/s) | at most 1.5 mW | 1.22, record refused | | | | extracted comparator, CI run, open |
-| forced_fraction, sine_low | reported | | | | 0.73 | extracted comparator, CI run |
-| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 3 | | | | extracted comparator, CI run, open |
-| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 3 | 1 / 16 | 1 / 16 | 1 / 2 | extracted comparator, CI run, open |
-| convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 3, 3, 3 | | | | extracted comparator, CI run, open |
-| wake (62.5 / 125 MS/s) | at most 1000 ns | | 711 (largest) | | 355 (least) | extracted comparator, CI run, met |
-| ready_margin, project row (least over both speeds) | at least 100 ps | 173 | 215 | -13.7 | 112 | extracted comparator, CI run, open |
+| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 32.2 | no figure | no figure | 30.7 | extracted comparator, CI run, open |
+| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 32.6 | no figure | no figure | 31.4 | extracted comparator, CI run, open |
+| range, from sine_low | 0.998 to 1.003 | 0.9899 | | | 0.9881 | extracted comparator, CI run, open |
+| power (125 MS/s) | at most 1.5 mW | 1.46 | | | | extracted comparator, CI run, met |
+| forced_fraction, sine_low | reported | 1.00 | | | 0.00 | extracted comparator, CI run |
+| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | extracted comparator, CI run, met |
+| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / no figure | 1 / no figure | 1 / 1 | extracted comparator, CI run, open |
+| convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 3, 2, 2 | | | | extracted comparator, CI run, open |
+| wake (62.5 / 125 MS/s) | at most 1000 ns | 709 / 356 | 711 / no figure | 711 / no figure | 709 / 356 | extracted comparator, CI run, met where measured |
+| ready_margin, project row (62.5 / 125 MS/s) | at least 100 ps | 489 / 147 | 745 / no figure | 779 / no figure | 341 / 356 | extracted comparator, CI run, met where measured |
+| ready_sweep, project row | at least 100 ps | -206 | 450 | 909 | 256 | extracted comparator, CI run, open |
+| timeout, later capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.56 | 5.78 | 5.848 | 5.68 | extracted comparator, CI run, met |
+| timeout, earlier capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.51 | 5.71 | 5.64 | 5.66 | extracted comparator, CI run, met |
+| timeout, 3 mismatch samples at tt (later / earlier) | 5.5 to 5.85 ns | 5.80, 5.52, 5.47 / 5.78, 5.46, 5.45 | | | | extracted comparator, CI run, open |
+| tracking (125 MS/s) | at least 1.8 ns | 2.23 | 1.88 | 1.82 | 2.16 | extracted comparator, CI run, met |
 | trim_span | at least 24 mV | 40.8 | 26.6 | 36.3 | 56.7 | extracted comparator, CI run, met |
 | trim_step | at most 2 mV | 1.43 | 0.98 | 1.38 | 1.90 | extracted comparator, CI run, met |
 | offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | extracted comparator, CI run, met, -1.98 to -0.02 over all corners |
 | offset_untrimmed (10 seeds a corner) | reported | | | | | extracted comparator, CI run, -1.59 to 4.08 over all corners |
-| standby | at most 10 uA | | | | 6.69 | extracted comparator, CI run, met |
+| standby | at most 10 uA | | | | 9.37 | extracted comparator, CI run, met |
 | stress, project row | at most 1.65 V | | | | 1.557 | schematic bootstrap, CI run, met |
 | comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | extracted layout, CI run, SIGNOFF PASS |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 
-"No figure" means the measurement refused the record: a code output was still between the rails 50 ps after a ready. Every conversion is forced by the timeout at tt and at the ss corners, and most at ff_hot, so a decision often lands just before the timeout ends the conversion and moves a code output as ready rises. The convert records show the same fault as a negative ready margin at ss_hot. The extracted comparator is slower than its schematic, so six decisions fit before the timeout at tt where seven did, which puts convert_tt and convert_mismatch at 3 LSB. At ff_hot it leaves the weight-32 DAC step time to settle, and convert there improved from 16 to 2 LSB.
+At tt every conversion is forced at bit 0, and the codes of the convert staircase read up to 2 LSB high (3 LSB in one mismatch sample), which the DAC race of the large steps explains together with the forced LSB (doc/notes/cdac-race.md). The timer holds the timeout inside its window at the four corners, but its mirror ratio spreads about 2.5 % over mismatch, so two of the three samples fall below 5.5 ns. The arbiter and the completion detector keep every accepted record free of a code output that is still between the rails 50 ps after ready, but a decision that comes 49 ps after the grant still moves a code output after ready at tt (ready_sweep), and in the sine record at tt bit 0 dips by about 150 mV 54 ps after one ready, so sine_low prints a ready margin of -71 ps there.
 
 ![Spectrum of the sine_low record at ff_hot](doc/plots/spectrum_ff_hot.png)
 
-The spectrum is the sine_low record at ff_hot of the CI run of commit dc1d709, the only sine_low record of that run that the measurement accepted. `make spectrum` runs the same bench at tt and writes doc/plots/spectrum_tt.png.
+The spectrum is the sine_low record at ff_hot of the CI run of commit dc1d709. `make spectrum` runs the same bench at tt and writes doc/plots/spectrum_tt.png.
 
-Block figures from the two block benches that the sign-off runs at every corner, as stretch rows that gate nothing (CI run of commit dc1d709, extracted comparator). The other block benches are hand runs and are not run by the sign-off, because no row uses them.
+Block figures from the two block benches that the sign-off runs at every corner (CI run of commit d539da6, extracted comparator). The plan budgets are stretch rows that gate nothing, except the timeout and tracking, which are project rows. The other block benches are hand runs and are not run by the sign-off, because no row uses them.
 
 | Bench | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| comparator_delay | decision for 1 mV (ps) | 500 at ss | 574 | 920 | 865 | 443 |
-| comparator_delay | decision for 20 mV (ps) | 275 at ss | 435 | 622 | 598 | 347 |
-| comparator_delay | regeneration time constant (ps) | 75 at ss | 54 | 134 | 103 | 36 |
-| comparator_delay | integration node (fF) | 20 | 57.1 | 56.0 | 55.5 | 58.0 |
+| comparator_delay | decision for 1 mV (ps) | 700 | 574 | 920 | 865 | 443 |
+| comparator_delay | decision for 20 mV (ps) | 490 at ss_cold | 435 | 622 | 598 | 347 |
+| comparator_delay | regeneration time constant (ps) | 75 | 54 | 134 | 103 | 36 |
+| comparator_delay | integration node (fF) | 36 | 57.1 | 56.0 | 55.5 | 58.0 |
 | comparator_delay | input capacitance, clock low (fF) | 8.6 | 11.17 | 11.07 | 11.07 | 11.24 |
-| sequencer_timing | MSB stored after clk (ns) | 0.6 | 0.81 | 1.23 | 1.21 | 0.62 |
-| sequencer_timing | cycle for a 20 mV residue (ps) | 675 | 827 | 1247 | 1230 | 633 |
-| sequencer_timing | loop gates (ps) | 400 at ss_hot | 395 | 621 | 624 | 284 |
-| sequencer_timing | timeout at 125 MS/s (ns) | 5.9 | 4.82 | 5.15 | 5.24 | 4.65 |
-| sequencer_timing | tracking window at 125 MS/s (ns) | 1.8 | 2.61 | 1.96 | 1.86 | 2.94 |
-| dac_gain | tracking time constant (ps), hand run | | 298 | 376 | 378 | 296 |
+| sequencer_timing | MSB stored after clk (ns) | 0.65 | 0.81 | 1.23 | 1.21 | 0.61 |
+| sequencer_timing | cycle for a 20 mV residue (ps) | 667 | 844 | 1273 | 1252 | 642 |
+| sequencer_timing | timeout, later and earlier capacitor (ns) | 5.5 to 5.85 | 5.56, 5.51 | 5.78, 5.71 | 5.848, 5.64 | 5.68, 5.66 |
+| sequencer_timing | tracking window at 125 MS/s (ns) | 1.8 | 2.23 | 1.88 | 1.82 | 2.16 |
 
-The comparator and the loop miss their budgets at the ss corners, so only four decisions fit before the timeout there and six at tt. doc/notes/ records each design failure with its cause and fix, and doc/notes/crossed-corners.md the block benches at the crossed corners.
+The comparator and the loop miss their budgets at the ss corners, so only four decisions fit before the timeout there and seven at tt. In the full converter the timeout comes later than in sequencer_timing (about 5.7 ns at tt and 6.0 to 6.5 ns at ss in the CI records), which the next work has to explain before the tracking row can stand for the converter. doc/notes/ records each design failure with its cause and fix, and doc/notes/crossed-corners.md the block benches at the crossed corners.
 
 ## Comparator layout
 
@@ -116,7 +118,7 @@ Run the converter on a full-scale sine at the typical corner and plot its spectr
 make spectrum
 ```
 
-The sine run alone takes about 46 minutes of one core.
+The sine run alone takes about 41 minutes of one core (CI run of commit d539da6).
 
 Run the project's own tests (the measurements and the search logic's leakage):
 

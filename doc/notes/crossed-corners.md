@@ -43,6 +43,23 @@ From sequencer_timing, run by `signoff sim -j 5 benches/crossed.toml sequencer_t
 
 The loop misses its 400 ps budget at the ss crossings, as at ss_hot. Every crossing keeps at least 1.8 ns of tracking. ff_hot_low keeps only 11 ps of ready margin, against at least 100 ps: fast devices at low supply with the slower extracted comparator put a decision just before the timeout ends the conversion, and its code output settles as ready rises. With the schematic comparator the same crossing kept 181 ps.
 
+## Sequencer with the period-referenced timer
+
+From sequencer_timing, run by `signoff sim -j 2 benches/crossed.toml sequencer_timing --samples 0` on 2026-12-21 with the timer, the arbiter and the completion detector of this change, while the CI run named in the README used the other cores. timeout_ns and timeout_early_ns are the later and earlier grant of the two timing capacitors.
+
+| Figure | ss_cold_high | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| msb_ns | 0.96 | no figure | 1.23 | 1.20 | 0.61 |
+| cycle_ps | 995 | no figure | 1267 | 1246 | 644 |
+| timeout_ns | 5.51 | no figure | 5.71 | 5.77 | 5.70 |
+| timeout_early_ns | 5.47 | no figure | 5.63 | 5.68 | 5.68 |
+| track_ns | 2.29 | no figure | 1.95 | 1.89 | 2.14 |
+| end_ns | 6.59 | no figure | 7.46 | 7.53 | 6.51 |
+| ready_margin_ps | 644 | no figure | 1103 | 1110 | 483 |
+| forced codes right | yes | no figure | yes | yes | yes |
+
+Tracking holds at least 1.8 ns at every crossing that gave a figure, and the ready margin is far above 100 ps. The timeout misses its window at ss_cold_high, where the earlier capacitor's grant comes at 5.47 ns, because the higher supply speeds the arbiter path that the timer's ratio was set against at ss_hot. ff_hot_low did not finish within the bench's 10 minutes on the loaded machine, and at ss_cold_bcs the 62.5 MS/s part of the bench did not find an operating point after its reset, so those rows of the table are open. Both stand in signoff/pending (``crossed_timeout``).
+
 ## Front end
 
 From bootstrap_ron, cdac_settle, short_settle and dac_gain on the front end as it stands (3.2 um unit, 24 um switch). The range_fraction, cp_units and track_error_mv columns are from a rerun of dac_gain on 2026-12-20 with the extracted comparator, whose input puts 10.4 to 11.0 fF on each top plate; the other columns are from the first run on the schematic comparator.

@@ -96,7 +96,7 @@ The tried change adds four devices to each DAC half, eight in the converter. Eve
 
 ## Results
 
-All figures come from `signoff sim` of a private configuration (build/dev/race.toml, as described above) at the four locked corners, on 2026-12-21. The testbench is that of commit 0a17b6e. The runs before the change used netlists/cdac.spice of commit e1be2e7 through a [[cell]] schematic override (run folders build/signoff/f.race_before.dac_race.CORNER), and the runs after it used the netlist of commit 0020412 (build/signoff/f.race.dac_race.CORNER and f.race.cdac_settle.CORNER).
+All figures come from `signoff sim` of a private configuration (build/dev/race.toml, as described above) at the four locked corners, on 2026-12-21, in a separate work tree with the netlists of commit e1be2e7 (gate-delay timeout, no arbiter). The testbench is the one in benches/dac_race.sp. The runs before the change used netlists/cdac.spice of commit e1be2e7, and the runs after it used the tried drivers of the table above, which were not committed to the repository.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

@@ -42,7 +42,7 @@ Delays are taken at vdd/2 on the buffered clk and on expire. To run the deck, wr
 
 ## Results
 
-All figures below come from two signoff sim runs of the committed netlists/timer.spice and benches/timer.sp with a private configuration (build/dev/timer.toml): `signoff sim build/dev/timer.toml timer` for the nine corners (folder build/dev/final) and `signoff sim build/dev/timer.toml timer --corner tt --samples 3` for the fixed-seed mismatch samples (folder build/dev/mismatch). missing_fast and missing_slow were 0 in every run. The window for expire_ns is 5.55 to 5.70 ns, expire_min_ns must not fall below 5.5 ns, expire_slow_ns must lie in 10.6 to 11.6 ns and fall_ps must stay under 200 ps.
+All figures below come from two signoff sim runs of the first cut of netlists/timer.spice (sink 4.08 um, without Xsink_off) and benches/timer.sp with a private configuration (build/dev/timer.toml): `signoff sim build/dev/timer.toml timer` for the nine corners (folder build/dev/final) and `signoff sim build/dev/timer.toml timer --corner tt --samples 3` for the fixed-seed mismatch samples (folder build/dev/mismatch). missing_fast and missing_slow were 0 in every run. The window for expire_ns is 5.55 to 5.70 ns, expire_min_ns must not fall below 5.5 ns, expire_slow_ns must lie in 10.6 to 11.6 ns and fall_ps must stay under 200 ps.
 
 | Corner | expire_ns | expire_min_ns | expire_slow_ns | fall_ps | run_current_ua | pd_current_na |
 |---|---|---|---|---|---|---|

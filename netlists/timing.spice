@@ -60,7 +60,7 @@ Xload_b load_b end late_b vdd vss sg13g2_nand2_2
 Xld ld load_b vdd vss sg13g2_inv_4 $ ten pass gates
 Xld_b ld_b ld vdd vss sg13g2_inv_4
 
-* track once the register has closed
+* enter the tracking phase of the bit cells once the register has closed
 * late_b is held high in power-down through end, so track needs no pd input
 Xtrack track clk late_b vdd vss sg13g2_nor2_2
 

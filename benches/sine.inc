@@ -51,8 +51,7 @@ c0 code0 0 10f
 * Power from supply and references, averaged in .control over 128 periods from 396 ns
 bpower power 0 v=-(v(vdd)*i(vvdd) + v(vref_source)*i(vvref) + v(vmid_source)*i(vvmid))
 
-* shunt every node by 10 Gohm, because the operating point does not converge at ss_cold without it
-.option method=gear rshunt=1e10
+.option method=gear
 .save v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xsequence.xp0) v(xdut.xsequence.xn0) v(xdut.xsequence.timeout) v(power)
 .tran 50p {stop}
 

@@ -48,7 +48,7 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the CI run of commit d539da6 on 2026-12-21 (`.ci/run` on a clean clone, 74 minutes on 8 cores, 495 CPU-minutes). That run signed comparator.toml off (SIGNOFF PASS) and ended SIGNOFF FAIL for dogwood.toml. convert_mismatch read 3 LSB in one sample, ready_sweep missed at tt, the timeout rows over mismatch missed, and the operating point of the converter benches at ss_cold and 125 MS/s did not converge, so wake and ready_margin had no value there and the convert record at ss_hot ended after 8 conversions. The commit after it shunts every node of the converter decks by 10 Gohm, which lets the operating point converge at ss_cold, runs the convert bench four periods longer, and lists the other rows in signoff/pending. Hand runs of that commit's convert bench are in doc/notes/timing-end-of-conversion.md. The model figures do not exist yet.
+Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the CI run of commit d539da6 on 2026-12-21 (`.ci/run` on a clean clone, 74 minutes on 8 cores, 495 CPU-minutes). That run signed comparator.toml off (SIGNOFF PASS) and ended SIGNOFF FAIL for dogwood.toml. convert_mismatch read 3 LSB in one sample, ready_sweep missed at tt, the timeout rows over mismatch missed, and the operating point of the converter benches at ss_cold and 125 MS/s did not converge, so wake and ready_margin had no value there and the convert record at ss_hot ended after 8 conversions. The commit after it shunts every node of the convert deck by 10 Gohm, which lets its operating point converge at ss_cold (the sine decks are left as they were, because the same shunt left a code bit between the rails 50 ps after a ready in the tt sine record of a hand run), runs the convert bench four periods longer, and lists the other rows in signoff/pending. Hand runs of that commit's convert bench are in doc/notes/timing-end-of-conversion.md. The model figures do not exist yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|

@@ -45,7 +45,7 @@ The CI run of commit d539da6 ran every converter bench with the timer, the arbit
 
 | Failure | Cause | Fix or status |
 |---|---|---|
-| convert, sine_low and sine_high found no operating point at ss_cold and 125 MS/s | Nodes held only by subthreshold currents when cold, as in the sweep bench; at 62.5 MS/s the same benches converged | The convert and sine decks shunt every node by 10 Gohm. A shunt of 1 Tohm on every bench of the sign-off was tried first, and it lost the operating point at ss_cold and 62.5 MS/s, which had converged without it. With 10 Gohm the operating point converges at ss_cold at both speeds, and the shunts add well under 1 uA to any supply |
+| convert, sine_low and sine_high found no operating point at ss_cold and 125 MS/s | Nodes held only by subthreshold currents when cold, as in the sweep bench; at 62.5 MS/s the same benches converged | The convert deck shunts every node by 10 Gohm. A shunt of 1 Tohm on every bench of the sign-off was tried first, and it lost the operating point at ss_cold and 62.5 MS/s, which had converged without it. With 10 Gohm the convert bench converges at ss_cold at both speeds. The same shunt in the sine decks moved a decision in the tt record so that code bit 1 was still at 0.73 V 50 ps after a ready at 1018.9 ns (hand run), so the sine decks are left without it and still find no operating point at ss_cold |
 | The convert record at ss_hot and 125 MS/s ended after 8 ready pulses, against 9 staircase levels | cal_done rises about 51 periods after power-down release at ss_hot, against about 43 at tt, so fewer conversions are left before the run ends; why calibration takes longer at ss was not traced | The convert bench runs four periods longer, so the staircase is read at ss too (its later levels) |
 | The timeout comes at about 5.7 ns at tt and 6.0 to 6.5 ns at ss in the converter records, against 5.51 to 5.85 ns in sequencer_timing | Not traced. The converter's clock comes through a kit buffer of drive 1 into a heavier clock net, and the records time the grant after one more gate | Open; the tracking row is judged on sequencer_timing |
 | Standby current at ff_hot rose from 6.69 to 9.37 uA | Not traced; the timer alone draws about 0.14 uA in power-down, so most of the rise is elsewhere in the new logic | Open, still within 10 uA |

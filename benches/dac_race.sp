@@ -118,6 +118,12 @@ Bcode code 0 V=(128*V(code7)+64*V(code6)+32*V(code5)+16*V(code4)+8*V(code3)+4*V(
 
 .control
 set num_threads=1
+
+* fall back on a short transient from rest for the operating point
+* Newton, gmin and source stepping fail at ss_cold on the latches that power-down leaves
+* free, and the default fallback steps 100 ns at a time. Where the operating point
+* converges, this setting is never used.
+optran 1 1 1 10p 10n 0
 save diff mean clkc st7 st6 st5 st4 code
 
 echo "dac_race: hold run 1, the comparison after the MSB step held off"

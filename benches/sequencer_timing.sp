@@ -138,6 +138,12 @@ Bcode code 0 V=(128*V(code7)+64*V(code6)+32*V(code5)+16*V(code4)+8*V(code3)+4*V(
 
 .control
 set num_threads=1
+
+* fall back on a short transient from rest for the operating point
+* Newton, gmin and source stepping fail at ss_cold on the latches that power-down leaves
+* free, and the default fallback steps 100 ns at a time. Where the operating point
+* converges, this setting is never used.
+optran 1 1 1 10p 10n 0
 save clk clkc trk sh strobe ready valid xseq.timeout xseq.xtiming.grant xseq.xtiming.expire xseq.ld st7 st6 st5 st4 st3 st2 st1 st0 code
 + code7 code6 code5 code4 code3 code2 code1 code0
 

@@ -57,6 +57,12 @@ bpower power 0 v=-(v(vdd)*i(vvdd) + v(vref_source)*i(vvref) + v(vmid_source)*i(v
 
 .control
 set num_threads=1
+
+* fall back on a short transient from rest for the operating point
+* Newton, gmin and source stepping fail at ss_cold on the latches that power-down leaves
+* free, and the default fallback steps 100 ns at a time. Where the operating point
+* converges, this setting is never used.
+optran 1 1 1 10p 10n 0
 set wr_singlescale
 set wr_vecnames
 run

@@ -1,7 +1,6 @@
 """Code error and wake time of the convert bench"""
 
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -35,20 +34,14 @@ def main():
     parser.add_argument("--levels", type=int, default=9)
     parser.add_argument("--table", default="convert.txt")
     arguments = parser.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    print(f"reading {os.path.join(folder, arguments.table)}", file=sys.stderr)
-    try:
-        table = records.read_table(os.path.join(folder, arguments.table), ["time", "pd", "clk", "ready", "sinp", "sinn", "xp0", "xn0", "timeout"])
-        found, codes, inputs = figures(table, vdd, arguments.levels)
-    except RecordError as error:
-        print(f"error: {error}")
-        return 1
-    for code, level in zip(codes, inputs):
-        print(f"level {level:+.5f} V: code {code}, ideal {records.ideal_codes(level):.2f}", file=sys.stderr)
-    for name, value in found.items():
-        print(f"{name} = {value:.5f}")
-    return 0
+
+    # list each level against its ideal code
+    def report(folder, codes, inputs):
+        for code, level in zip(codes, inputs):
+            print(f"level {level:+.5f} V: code {code}, ideal {records.ideal_codes(level):.2f}", file=sys.stderr)
+
+    columns = ["time", "pd", "clk", "ready", "sinp", "sinn", "xp0", "xn0", "timeout"]
+    return records.run_post(arguments.table, columns, lambda table, vdd: figures(table, vdd, arguments.levels), report)
 
 
 if __name__ == "__main__":

@@ -42,19 +42,13 @@ def main():
     parser.add_argument("--table", default="sine.txt")
     parser.add_argument("--codes", default="codes.txt")
     arguments = parser.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    print(f"reading {os.path.join(folder, arguments.table)}", file=sys.stderr)
-    try:
-        table = records.read_table(os.path.join(folder, arguments.table), ["time", "clk", "ready", "sinp", "sinn", "xp0", "xn0", "timeout"])
-        found, codes = figures(table, vdd, arguments.bin)
-    except RecordError as error:
-        print(f"error: {error}")
-        return 1
-    np.savetxt(os.path.join(folder, arguments.codes), codes, fmt="%d")
-    for name, value in found.items():
-        print(f"{name} = {value:.5f}")
-    return 0
+
+    # keep the codes for the spectrum plot
+    def report(folder, codes):
+        np.savetxt(os.path.join(folder, arguments.codes), codes, fmt="%d")
+
+    columns = ["time", "clk", "ready", "sinp", "sinn", "xp0", "xn0", "timeout"]
+    return records.run_post(arguments.table, columns, lambda table, vdd: figures(table, vdd, arguments.bin), report)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Ready margin over a decision swept across the timeout"""
 
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -59,21 +58,14 @@ def main():
     parser.add_argument("--steps", type=int, default=21)
     parser.add_argument("--table", default="sweep.txt")
     arguments = parser.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    print(f"reading {os.path.join(folder, arguments.table)}", file=sys.stderr)
+
+    # list the margin at each release
+    def report(folder, offsets, margins):
+        for offset, margin in zip(offsets, margins):
+            print(f"decision {offset * 1e12:+7.1f} ps from the timeout: ready margin {margin * 1e12:.1f} ps", file=sys.stderr)
+
     columns = ["time", "clk", "ready", "clamp", "grant"] + [f"code{bit}" for bit in range(8)]
-    try:
-        table = records.read_table(os.path.join(folder, arguments.table), columns)
-        found, offsets, margins = figures(table, vdd, arguments.steps)
-    except RecordError as error:
-        print(f"error: {error}")
-        return 1
-    for offset, margin in zip(offsets, margins):
-        print(f"decision {offset * 1e12:+7.1f} ps from the timeout: ready margin {margin * 1e12:.1f} ps", file=sys.stderr)
-    for name, value in found.items():
-        print(f"{name} = {value:.5f}")
-    return 0
+    return records.run_post(arguments.table, columns, lambda table, vdd: figures(table, vdd, arguments.steps), report)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 """Waveform tables and conversions read from them"""
 
+import os
+import sys
+
 import numpy as np
 
 from .spectrum import RecordError
@@ -154,3 +157,22 @@ def timing_figures(eighth, forced):
     if np.isfinite(p95):
         found["eighth_ns_p95"] = float(p95 * 1e9)
     return found
+
+
+def run_post(table_name, columns, measure, report=None):
+    """Read a bench's table from SIGNOFF_DIR, measure it and print its figures; 1 on a bad record."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    path = os.path.join(folder, table_name)
+    print(f"reading {path}", file=sys.stderr)
+    try:
+        result = measure(read_table(path, columns), vdd)
+    except RecordError as error:
+        print(f"error: {error}")
+        return 1
+    found = result[0]
+    if report:
+        report(folder, *result[1:])
+    for name, value in found.items():
+        print(f"{name} = {value:.5f}")
+    return 0

@@ -6,7 +6,9 @@
 .param vdd=1.2
 .param period=8n
 .param release={2.75*period}
-.param stop={180*period}
+* The search ends about eight periods later at ss than at tt, and the record still needs
+* 128 conversions after it.
+.param stop={188*period}
 .param frequency={bin/(128*period)}
 
 * Comparator and sampling noise, an estimate: the comparator's .noise figure at its worst

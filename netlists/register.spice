@@ -10,21 +10,29 @@ Xpass_p m ld_b d vdd sg13_lv_pmos w=1.5u l=0.13u $ carries the rising edge, whic
 Xout_p q m vdd vdd sg13_lv_pmos w=2u l=0.13u $ settles a 10 fF output load well inside the load window
 Xout_n q m vss vss sg13_lv_nmos w=1u l=0.13u
 
-* hold for a full 62.5 MS/s period
-Xkeep_p m q vdd vdd sg13_lv_pmos w=0.15u l=1u $ weak so the pass gate overwrites it
-Xkeep_n m q vss vss sg13_lv_nmos w=0.15u l=1u
+* hold and regenerate while closed
+* The feedback is cut while loading, so it can be strong. A bit line that was still moving
+* when the window closed leaves m between the rails, and the feedback must take it to a rail
+* within tens of picoseconds, before the completion detector lets ready rise. The weak
+* always-on keeper it replaces took about 0.8 ns at tt.
+Xkeep_p1 keep_pm q vdd vdd sg13_lv_pmos w=1u l=0.13u $ about half the output inverter, for a fast regeneration
+Xkeep_p2 m ld keep_pm vdd sg13_lv_pmos w=1u l=0.13u
+Xkeep_n2 m ld_b keep_nm vss sg13_lv_nmos w=0.5u l=0.13u
+Xkeep_n1 keep_nm q vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends regbit
 
 .subckt railcheck q rail vdd vss
 
 * sense the output near each rail
-* The two inverters trip at about a third and two thirds of the supply, so an output between
-* them reads as moving. Minimum lengths keep each detector within an inverter delay of q.
-Xhigh_p high q vdd vdd sg13_lv_pmos w=1u l=0.13u $ strong pull-up, high falls once q is well above mid-supply
+* The two inverters trip at about 0.51 and 0.65 V at tt and 1.2 V, so an output between them
+* reads as moving. That window holds the point where a register bit sits while it resolves.
+* Minimum lengths keep each detector within an inverter delay of q. Longer weak devices
+* widen the window, but they delayed ready by up to 0.8 ns and lost it at ss_cold.
+Xhigh_p high q vdd vdd sg13_lv_pmos w=1u l=0.13u $ strong pull-up, high falls once q is above the window
 Xhigh_n high q vss vss sg13_lv_nmos w=0.15u l=0.13u
 Xlow_p low q vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-Xlow_n low q vss vss sg13_lv_nmos w=1u l=0.13u $ strong pull-down, low rises once q is well below mid-supply
+Xlow_n low q vss vss sg13_lv_nmos w=1u l=0.13u $ strong pull-down, low rises once q is below the window
 
 * flag an output at either rail
 Xrail rail low high vdd vss sg13g2_nand2b_1

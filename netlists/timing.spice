@@ -51,12 +51,13 @@ Xfinish finish conv grant_b vdd vss sg13g2_nand2_2
 Xend_b end_b clk_low finish vdd vss sg13g2_nand2_2
 Xend end end_b vdd vss sg13g2_inv_2
 
-* load the register for one delay gate
+* load the register for one delay gate, and keep it open in power-down
 * Nothing captures once the conversion has ended, so the bit lines are still and a short window
-* loads them. The bit cells reset one gate after the window closes.
+* loads them. The bit cells reset one gate after the window closes. In power-down the register
+* follows the reset bit cells, so none of its latches is left to settle either way.
 Xlate_1 late_1 end vdd vss sg13g2_dlygate4sd1_1
 Xlate_b late_b late_1 vdd vss sg13g2_inv_1
-Xload_b load_b end late_b vdd vss sg13g2_nand2_2
+Xload_b load_b end late_b pd vdd vss sg13g2_a21oi_2 $ drive 2 for the two inv_4 loads, as the nand2_2 before it
 Xld ld load_b vdd vss sg13g2_inv_4 $ ten pass gates
 Xld_b ld_b ld vdd vss sg13g2_inv_4
 

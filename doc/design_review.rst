@@ -161,7 +161,7 @@ With the extracted comparator the converter decided six bits at tt and four at s
      - Blocking captures with the timeout leaves a capture cut off half way, which the bit cell's keeper finishes after the register has closed, so a code output moves after ready.
      - serious
      - A mutual-exclusion element decides between the timeout and the loop's decision, the conversion ends on its settled grant, the grant turns the capture footer off, and ready waits for completion detection on every code output.
-     - The arbiter in netlists/timing.spice and the completion detector in netlists/register.spice. end_sweep releases a held decision across the timeout in 10 ps steps at every corner (row ``ready_sweep``, met at ss_cold, ss_hot and ff_hot and missed at tt in the CI run of commit d539da6, see signoff/pending), convert holds ``ready_margin`` at every corner and both speeds, and the sine records are read only if no code output is between the rails 50 ps after ready.
+     - The arbiter in netlists/timing.spice and the completion detector in netlists/register.spice. end_sweep releases a held decision across the timeout in 10 ps steps at every corner (row ``ready_sweep``, missed at tt in the CI run of commit d539da6 with -206 ps, where a register bit closed between the rails resolved over 0.8 ns; with a clocked keeper in each register bit the hand runs of 2026-12-21 gave 382, 550, 419 and 245 ps at tt, ss_cold, ss_hot and ff_hot, doc/notes/register-regeneration.md), convert holds ``ready_margin`` at every corner and both speeds, and the sine records are read only if no code output is between the rails 50 ps after ready.
    * - RV9
      - From ss to ff_hot the loop shrinks to 0.46 of its time and the DAC steps only to 0.65 to 0.71, so at ff_hot the next comparison ends its integration before the weight-32 step has settled.
      - serious

@@ -36,8 +36,9 @@ end_sweep holds the comparator's decision and releases it at 21 times 10 ps apar
 | first cut of the arbiter, gate-delay timeout | 508 ps | time step too small | 1004 ps | 374 ps |
 | period timer, footer open while off | 406 ps | -690 ps | 789 ps | 45 ps |
 | footer holding the stacks at vdd | | 450 ps | | 256 ps |
+| clocked keeper in each register bit, register open in power-down, reworked timer | 382 ps | 550 ps | 419 ps | 245 ps |
 
-The figures of the last line and those at the other corners in the final netlists come from the CI run named in the README.
+With the third line's netlists the CI run of commit d539da6 gave -206 ps at tt, 909 ps at ss_hot and 256 ps at ff_hot, and the cause of the miss at tt is in doc/notes/register-regeneration.md. The last line comes from hand runs of 2026-12-21 (`signoff sim signoff/dogwood.toml end_sweep --corner CORNER`).
 
 ## In the converter
 

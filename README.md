@@ -48,41 +48,40 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the CI run of commit d539da6 on 2026-12-21 (`.ci/run` on a clean clone, 74 minutes on 8 cores, 495 CPU-minutes), except where the Source column names a hand run. That run signed comparator.toml off (SIGNOFF PASS) and ended SIGNOFF FAIL for dogwood.toml. Since then the register regenerates a bit that closes between the rails through a clocked keeper, stays open in power-down, and the timer's mirror pairs are longer with a kick that charges them at wake-up. The converter decks fall back on a short transient from rest when their operating point does not converge (doc/notes/operating-point-ss-cold.md), and the sine records run 188 periods, because the search ends about eight periods later at ss. The hand runs of 2026-12-21 are `signoff sim signoff/dogwood.toml BENCH --corner CORNER` on those netlists, and doc/notes/register-regeneration.md and doc/notes/timer-design.md give their commands. The model figures do not exist yet.
+Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the CI run of commit ea57b3a on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, 84 minutes on 8 cores, 609 CPU-minutes), the first with a record at every corner. That run signed comparator.toml off (SIGNOFF PASS) and ended SIGNOFF OPEN for dogwood.toml, every failing row being listed in signoff/pending. Against the CI run of commit d539da6 the register regenerates a bit that closes between the rails through a clocked keeper and stays open in power-down, the timer's mirror pairs are longer with a kick that charges them at wake-up, the converter decks fall back on a short transient from rest when their operating point does not converge (doc/notes/operating-point-ss-cold.md), and the sine records run 188 periods, because the search ends about eight periods later at ss. The model figures do not exist yet. doc/notes/ci-time.md gives the cost of each run.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 32.2 | no figure | no figure | 30.7 | extracted comparator, CI run, open |
-| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 32.6 | no figure | no figure | 31.4 | extracted comparator, CI run, open |
-| range, from sine_low | 0.998 to 1.003 | 0.9899 | | | 0.9881 | extracted comparator, CI run, open |
-| power (125 MS/s) | at most 1.5 mW | 1.46 | | | | extracted comparator, CI run, met |
-| forced_fraction, sine_low | reported | 1.00 | | | 0.00 | extracted comparator, CI run |
-| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | extracted comparator, CI run, met |
-| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / no figure | 1 / no figure | 1 / 1 | extracted comparator, CI run, open |
-| convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 3, 2, 2 | | | | extracted comparator, CI run and hand run, open |
-| wake (62.5 / 125 MS/s) | at most 1000 ns | 709 / 356 | 711 / no figure | 711 / no figure | 709 / 356 | extracted comparator, CI run, met where measured |
-| ready_margin, project row (62.5 / 125 MS/s) | at least 100 ps | 489 / 147 | 745 / no figure | 779 / no figure | 341 / 356 | extracted comparator, CI run, met where measured |
-| ready_sweep, project row | at least 100 ps | 382 | 550 | 419 | 245 | extracted comparator, hand runs, met (-206 ps at tt in the CI run) |
-| timeout, later capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.60 | 5.78 | 5.837 | 5.78 | extracted comparator, hand runs, met |
-| timeout, earlier capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.55 | 5.69 | 5.70 | 5.75 | extracted comparator, hand runs, met |
-| timeout, 3 mismatch samples at tt (later / earlier) | 5.5 to 5.85 ns | 5.75, 5.62, 5.54 / 5.71, 5.55, 5.51 | | | | extracted comparator, hand run, met (5.47 and 5.45 ns in the CI run) |
-| tracking (125 MS/s) | at least 1.8 ns | 2.18 | 1.89 | 1.83 | 2.06 | extracted comparator, hand runs, met |
-| trim_span | at least 24 mV | 40.8 | 26.6 | 36.3 | 56.7 | extracted comparator, CI run, met |
-| trim_step | at most 2 mV | 1.43 | 0.98 | 1.38 | 1.90 | extracted comparator, CI run, met |
-| offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | extracted comparator, CI run, met, -1.98 to -0.02 over all corners |
-| offset_untrimmed (10 seeds a corner) | reported | | | | | extracted comparator, CI run, -1.59 to 4.08 over all corners |
-| standby | at most 10 uA | | | | 9.37 | extracted comparator, CI run, met |
-| stress, project row | at most 1.65 V | | | | 1.557 | schematic bootstrap, CI run, met |
-| comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | extracted layout, CI run, SIGNOFF PASS |
+| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 32.3 | 20.8 | 21.4 | 30.7 | open |
+| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 32.8 | 18.4 | record refused, no tone in bin 63 | 31.4 | open |
+| range, from sine_low | 0.998 to 1.003 | 0.9898 | 0.9414 | 0.9498 | 0.9881 | open |
+| power (125 MS/s) | at most 1.5 mW | 1.468 | | | | met |
+| forced_fraction, sine_low | reported | 1.00 | 1.00 | 1.00 | 0.00 | |
+| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | met |
+| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / 31 | 1 / 15 | 1 / 1 | open |
+| convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 3, 2, 2 | | | | open |
+| wake (62.5 / 125 MS/s) | at most 1000 ns | 709 / 357 | 711 / 397 | 711 / 421 | 709 / 356 | met |
+| ready_margin, project row (62.5 / 125 MS/s) | at least 100 ps | 453 / 322 | 704 / 739 | 745 / 557 | 309 / 330 | met |
+| ready_sweep, project row | at least 100 ps | 382 | 550 | 419 | 245 | met |
+| timeout, later capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.60 | 5.78 | 5.836 | 5.78 | met |
+| timeout, earlier capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.55 | 5.69 | 5.71 | 5.75 | met |
+| timeout, 3 mismatch samples at tt (later / earlier) | 5.5 to 5.85 ns | 5.75, 5.62, 5.54 / 5.71, 5.55, 5.51 | | | | met |
+| tracking (125 MS/s) | at least 1.8 ns | 2.18 | 1.89 | 1.83 | 2.06 | met |
+| trim_span | at least 24 mV | 40.8 | 26.6 | 36.3 | 56.7 | met |
+| trim_step | at most 2 mV | 1.43 | 0.98 | 1.38 | 1.90 | met |
+| offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | met, -1.98 to -0.02 over all corners |
+| standby | at most 10 uA | | | | 9.38 | met |
+| stress, project row | at most 1.65 V | | | | 1.557 | met |
+| comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS |
 | model_agreement, interleave_spurs, search rows | | | | | | not built |
 
-At tt every conversion is forced at bit 0, and the codes of the convert staircase read up to 2 LSB high (3 LSB in one mismatch sample), which the DAC race of the large steps explains together with the forced LSB (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The arbiter and the completion detector keep every accepted record free of a code output that is still between the rails 50 ps after ready. In the CI run a decision that came 49 ps after the grant left a register bit between the rails for 0.8 ns at tt, and ready rose before it settled (ready_sweep). The clocked keeper takes such a bit to a rail within about 0.3 ns, and the sweep now keeps at least 245 ps of margin at every corner.
+At tt every conversion is forced at bit 0, and the codes of the convert staircase read up to 2 LSB high (3 LSB in one mismatch sample), which the DAC race of the large steps explains together with the forced LSB (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The arbiter and the completion detector keep every accepted record free of a code output that is still between the rails 50 ps after ready. In the CI run of commit d539da6 a decision that came 49 ps after the grant left a register bit between the rails for 0.8 ns at tt, and ready rose before it settled (ready_sweep). The clocked keeper takes such a bit to a rail within about 0.3 ns, and the sweep now keeps at least 245 ps of margin at every corner.
 
 ![Spectrum of the sine_low record at ff_hot](doc/plots/spectrum_ff_hot.png)
 
 The spectrum is the sine_low record at ff_hot of the CI run of commit dc1d709. `make spectrum` runs the same bench at tt and writes doc/plots/spectrum_tt.png.
 
-Block figures from the two block benches that the sign-off runs at every corner (CI run of commit d539da6, extracted comparator). The plan budgets are stretch rows that gate nothing, except the timeout and tracking, which are project rows. The other block benches are hand runs and are not run by the sign-off, because no row uses them.
+Block figures from the two block benches that the sign-off runs at every corner (CI run of commit ea57b3a, extracted comparator). The plan budgets are stretch rows that gate nothing, except the timeout and tracking, which are project rows. The other block benches are hand runs and are not run by the sign-off, because no row uses them.
 
 | Bench | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -93,8 +92,8 @@ Block figures from the two block benches that the sign-off runs at every corner 
 | comparator_delay | input capacitance, clock low (fF) | 8.6 | 11.17 | 11.07 | 11.07 | 11.24 |
 | sequencer_timing | MSB stored after clk (ns) | 0.65 | 0.81 | 1.23 | 1.21 | 0.61 |
 | sequencer_timing | cycle for a 20 mV residue (ps) | 667 | 844 | 1273 | 1252 | 642 |
-| sequencer_timing | timeout, later and earlier capacitor (ns), hand runs | 5.5 to 5.85 | 5.60, 5.55 | 5.78, 5.69 | 5.84, 5.70 | 5.78, 5.75 |
-| sequencer_timing | tracking window at 125 MS/s (ns), hand runs | 1.8 | 2.18 | 1.89 | 1.83 | 2.06 |
+| sequencer_timing | timeout, later and earlier capacitor (ns) | 5.5 to 5.85 | 5.60, 5.55 | 5.78, 5.69 | 5.84, 5.71 | 5.78, 5.75 |
+| sequencer_timing | tracking window at 125 MS/s (ns) | 1.8 | 2.18 | 1.89 | 1.83 | 2.06 |
 
 The comparator and the loop miss their budgets at the ss corners, so only four decisions fit before the timeout there and seven at tt. In the full converter the timeout comes later than in sequencer_timing (about 5.7 ns at tt and 6.0 to 6.5 ns at ss in the CI records), which the next work has to explain before the tracking row can stand for the converter. doc/notes/ records each design failure with its cause and fix, and doc/notes/crossed-corners.md the block benches at the crossed corners.
 
@@ -118,7 +117,7 @@ Run the converter on a full-scale sine at the typical corner and plot its spectr
 make spectrum
 ```
 
-The sine run alone takes about 41 minutes of one core (CI run of commit d539da6).
+The sine run alone takes about 50 minutes of one core (CI run of commit ea57b3a).
 
 Run the project's own tests (the measurements and the search logic's leakage):
 
@@ -126,7 +125,7 @@ Run the project's own tests (the measurements and the search logic's leakage):
 make test
 ```
 
-Run the whole sign-off, as CI does (well over an hour on 8 cores):
+Run the whole sign-off, as CI does (about 84 minutes on 8 cores in the CI run of commit ea57b3a):
 
 ```
 make signoff

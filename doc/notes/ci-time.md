@@ -1,0 +1,43 @@
+# CI time
+
+The sign-off dominates CI. This note holds the run-by-run cost of one clean-clone `.ci/run` and the limits it must fit: 120 minutes for CI as a hard limit, 75 minutes on 8 cores as the current target, and 30 CPU-minutes a run as the plan's budget.
+
+## Measured run
+
+The figures come from `.ci/run` of commit ea57b3a on a clean clone with an empty HOME, on 2026-12-21, on 8 cores. CI took 83 min 56 s and 609 CPU-minutes (user time of the whole run), and ended with SIGNOFF PASS for comparator.toml, SIGNOFF OPEN for dogwood.toml and 82 tests passed. While it ran, the CPU time of every ngspice process was read from /proc every 15 s, and the wall time of a run is the time from its run.sp to the last write of its run.log. Runs shorter than 15 s (most trim and offset searches) are missed by that sampling, so the table accounts for 571 of the 609 CPU-minutes.
+
+| Run | CPU min | Wall min |
+|---|---|---|
+| sine_high ff_hot | 52.5 | 54.4 |
+| sine_low ff_hot | 51.9 | 54.0 |
+| sine_low tt | 49.8 | 51.5 |
+| sine_high tt | 49.8 | 51.6 |
+| sine_low ss_cold | 34.1 | 35.3 |
+| sine_high ss_cold | 32.5 | 33.8 |
+| sine_low ss_hot | 31.5 | 32.8 |
+| sine_high ss_hot | 31.1 | 32.3 |
+| convert tt, 62.5 MS/s | 16.9 | 17.6 |
+| convert ss_cold, 62.5 MS/s | 16.5 | 17.3 |
+| convert ff_hot, 62.5 MS/s | 15.0 | 15.7 |
+| convert ss_hot, 62.5 MS/s | 13.9 | 14.6 |
+| convert tt, 125 MS/s | 12.7 | 13.3 |
+| convert ff_hot, 125 MS/s | 11.8 | 12.3 |
+| convert tt, 125 MS/s, samples 3, 2, 1 | 11.6, 10.9, 10.8 | 12.1, 11.5, 11.2 |
+| convert ss_cold, 125 MS/s | 8.5 | 9.0 |
+| convert ss_hot, 125 MS/s | 6.9 | 7.4 |
+| end_sweep, four corners | 6.2 to 7.2 each, 27.3 in all | 6.5 to 7.4 |
+| sequencer_timing, four corners and three samples | 4.1 to 5.2 each, 33.0 in all | 4.3 to 5.4 |
+| offset, 102 processes sampled over 40 searches | 23.6 | |
+| trim, 36 processes sampled | 9.3 | |
+| planted fault trim_bit4_half, trim reruns | 4.0 | |
+| comparator_delay, four corners | 2.6 | |
+| standby ff_hot | 2.1 | 2.3 |
+| stress ff_hot | 0.2 | 0.3 |
+
+The sign-off starts the eight sine runs first, so the longest runs do start first. The tt and ff_hot sine runs set the wall time. They end about 52 to 54 minutes in, and the converter, sweep and block runs fill the remaining 30 minutes. 609 CPU-minutes on 8 cores is 76 minutes, so the wall time is about 8 minutes above the CPU total divided by 8.
+
+## Against the limits
+
+- The tt and ff_hot sine runs take 50 to 52.5 CPU-minutes, against 41 to 46 in the CI run of commit d539da6. The records are 4 % longer (188 periods against 180), and the rest of the rise came with the clocked register keeper and the reworked timer. That rise was not traced to one of them. The runs end 6 to 8 minutes inside their 60-minute time-out, which leaves too little margin on a loaded machine.
+- No setting was changed for simulation speed in this run, so the settings comparison that the issue on CI time asks for has not been made yet. doc/notes/simulator-settings.md holds the earlier comparisons of trap, KLU and the largest step.
+- The places to cut are, in order of CPU: the wake-up and calibration that each sine run repeats (about 50 of its 188 periods), the four 62.5 MS/s convert runs (62 CPU-minutes), and the offset searches.

@@ -161,7 +161,7 @@ With the extracted comparator the converter decided six bits at tt and four at s
      - Blocking captures with the timeout leaves a capture cut off half way, which the bit cell's keeper finishes after the register has closed, so a code output moves after ready.
      - serious
      - A mutual-exclusion element decides between the timeout and the loop's decision, the conversion ends on its settled grant, the grant turns the capture footer off, and ready waits for completion detection on every code output.
-     - The arbiter in netlists/timing.spice and the completion detector in netlists/register.spice. end_sweep releases a held decision across the timeout in 10 ps steps at every corner (row ``ready_sweep``, missed at tt in the CI run of commit d539da6 with -206 ps, where a register bit closed between the rails resolved over 0.8 ns; with a clocked keeper in each register bit the hand runs of 2026-12-21 gave 382, 550, 419 and 245 ps at tt, ss_cold, ss_hot and ff_hot, doc/notes/register-regeneration.md), convert holds ``ready_margin`` at every corner and both speeds, and the sine records are read only if no code output is between the rails 50 ps after ready.
+     - The arbiter in netlists/timing.spice and the completion detector in netlists/register.spice. end_sweep releases a held decision across the timeout in 10 ps steps at every corner (row ``ready_sweep``, missed at tt in the CI run of commit d539da6 with -206 ps, where a register bit closed between the rails resolved over 0.8 ns; with a clocked keeper in each register bit the CI run of commit ea57b3a gave 382, 550, 419 and 245 ps at tt, ss_cold, ss_hot and ff_hot, doc/notes/register-regeneration.md), convert holds ``ready_margin`` at every corner and both speeds, and the sine records are read only if no code output is between the rails 50 ps after ready.
    * - RV9
      - From ss to ff_hot the loop shrinks to 0.46 of its time and the DAC steps only to 0.65 to 0.71, so at ff_hot the next comparison ends its integration before the weight-32 step has settled.
      - serious
@@ -171,5 +171,5 @@ With the extracted comparator the converter decided six bits at tt and four at s
      - A dual-slope timer with k = 2.2 lands at 5.91 to 6.03 ns once the clock input and detector delays are added, multiplies duty-cycle error by 1.45, and a ratio 4.5 % low alone reaches 5.9 ns.
      - moderate
      - Both slopes start at rising edges with two capacitors used in turn, k is chosen from the whole path, and the timeout is held by a row at every corner and over mismatch samples.
-     - netlists/timer.spice starts both slopes at rising edges with two capacitors in turn (k = 1.56). Rows ``timeout`` and ``timeout_early`` at every corner (met in the CI run of commit d539da6) and with three mismatch samples at tt (missed, see signoff/pending), and sequencer_timing at the crossed corners (doc/notes/crossed-corners.md).
+     - netlists/timer.spice starts both slopes at rising edges with two capacitors in turn (k = 1.56). Rows ``timeout`` and ``timeout_early`` at every corner and with three mismatch samples at tt, all met in the CI run of commit ea57b3a after the mirror pairs were lengthened (doc/notes/timer-design.md), and sequencer_timing at the crossed corners with the earlier mirrors (doc/notes/crossed-corners.md, not repeated since).
 

@@ -9,7 +9,7 @@ Convert bench: wake-up, calibration and a DC staircase
 .param release={2.75*period}
 .param first={46.5*period}
 * run four periods past the staircase, because calibration takes about six periods more at the ss corners
-.param stop={67*period}
+.param stop={69*period}
 
 * Supplies, reference through 5 ohm and midpoint through 50 ohm
 vvdd vdd 0 {vdd}
@@ -28,6 +28,8 @@ vspeed speed_source 0 {vdd*speed}
 xspeed speed_pin speed_source vdd_bench 0 sg13g2_buf_1
 
 * Staircase levels at code centres, the first held through wake-up, then one a period
+* The last two levels, the centres of codes 40 and 216, put a residue of about 8 LSB
+* before the bit-5 decision on the side that an unsettled weight-32 step turns.
 vinp sinp 0 pwl(0 0.8984375
 + {first + 1n} 0.8984375 {first + 1.2n} 0.3015625
 + {first + period + 1n} 0.3015625 {first + period + 1.2n} 0.8234375
@@ -36,7 +38,9 @@ vinp sinp 0 pwl(0 0.8984375
 + {first + 4*period + 1n} 0.6765625 {first + 4*period + 1.2n} 0.6015625
 + {first + 5*period + 1n} 0.6015625 {first + 5*period + 1.2n} 0.5265625
 + {first + 6*period + 1n} 0.5265625 {first + 6*period + 1.2n} 0.7484375
-+ {first + 7*period + 1n} 0.7484375 {first + 7*period + 1.2n} 0.3734375)
++ {first + 7*period + 1n} 0.7484375 {first + 7*period + 1.2n} 0.3734375
++ {first + 8*period + 1n} 0.3734375 {first + 8*period + 1.2n} 0.3265625
++ {first + 9*period + 1n} 0.3265625 {first + 9*period + 1.2n} 0.8765625)
 vinn sinn 0 pwl(0 0.3015625
 + {first + 1n} 0.3015625 {first + 1.2n} 0.8984375
 + {first + period + 1n} 0.8984375 {first + period + 1.2n} 0.3765625
@@ -45,7 +49,9 @@ vinn sinn 0 pwl(0 0.3015625
 + {first + 4*period + 1n} 0.5234375 {first + 4*period + 1.2n} 0.5984375
 + {first + 5*period + 1n} 0.5984375 {first + 5*period + 1.2n} 0.6734375
 + {first + 6*period + 1n} 0.6734375 {first + 6*period + 1.2n} 0.4515625
-+ {first + 7*period + 1n} 0.4515625 {first + 7*period + 1.2n} 0.8265625)
++ {first + 7*period + 1n} 0.4515625 {first + 7*period + 1.2n} 0.8265625
++ {first + 8*period + 1n} 0.8265625 {first + 8*period + 1.2n} 0.8734375
++ {first + 9*period + 1n} 0.8734375 {first + 9*period + 1.2n} 0.3234375)
 rinp sinp vinp 50
 rinn sinn vinn 50
 

@@ -51,12 +51,12 @@ Xt1 t1 0 vdd 0 sg13g2_buf_1
 Xt0 t0 0 vdd 0 sg13g2_buf_1
 
 * cdac gate loads on the bit lines, wiring is in the sequencer
-Cbp7 bp7 0 25f
-Cbn7 bn7 0 25f
-Cbp6 bp6 0 23f
-Cbn6 bn6 0 23f
-Cbp5 bp5 0 12f
-Cbn5 bn5 0 12f
+Cbp7 bp7 0 51f
+Cbn7 bn7 0 51f
+Cbp6 bp6 0 27f
+Cbn6 bn6 0 27f
+Cbp5 bp5 0 14f
+Cbn5 bn5 0 14f
 Cbp4 bp4 0 7f
 Cbn4 bn4 0 7f
 Cbp3 bp3 0 4f

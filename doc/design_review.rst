@@ -166,7 +166,7 @@ With the extracted comparator the converter decided six bits at tt and four at s
      - From ss to ff_hot the loop shrinks to 0.46 of its time and the DAC steps only to 0.65 to 0.71, so at ff_hot the next comparison ends its integration before the weight-32 step has settled.
      - serious
      - The capture and DAC step to a quarter LSB must finish before the next integration ends, at every corner.
-     - benches/dac_race.sp prints the margin of the three steps in hand runs (doc/notes/cdac-race.md). Faster drivers left -10 ps at tt and -34 ps at ff_hot and are not in the netlists, so the race stands in signoff/pending (``dac_race``).
+     - convert holds the centres of codes 40 and 216. NOR-gated vmid switches settle the large steps in 200 to 300 ps at tt, but the MSB step settles about 100 ps after the next fire, so ``dac_race`` stays pending (doc/notes/cdac-race.md).
    * - RV10
      - A dual-slope timer with k = 2.2 lands at 5.91 to 6.03 ns once the clock input and detector delays are added, multiplies duty-cycle error by 1.45, and a ratio 4.5 % low alone reaches 5.9 ns.
      - moderate

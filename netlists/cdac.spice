@@ -149,53 +149,70 @@ Xw1 top vss cparasitic c=1.5f $ top-plate routing of the 3.2 um array
 
 * Weight 64 drivers
 * Every stage favours the edge that starts a step, while the reset edges stay strong
-* enough to return the plate to vmid early in tracking. The pair gate falls before the
-* vss switch turns on, which avoids a crowbar from vmid to vss.
-Xd6n dn6 d6 vss vss sg13_lv_nmos w=4u l=0.13u $ d6 sees about 10 fF
-Xd6p dn6 d6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+* enough to return the plate to vmid early in tracking. The vmid switch opens one gate
+* after either bit line rises and the vss switch closes two gates after d, so a step
+* never conducts from vmid to vss.
+Xg6a g6 d6 vss vss sg13_lv_nmos w=4u l=0.13u $ vmid switch gate, about 0.2 pF
+Xg6b g6 u6 vss vss sg13_lv_nmos w=4u l=0.13u
+Xg6c g6m d6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ closes the vmid switch about 100 ps into tracking
+Xg6d g6 u6 g6m vdd sg13_lv_pmos w=12u l=0.13u ng=2
+Xd6n dn6 d6 vss vss sg13_lv_nmos w=2u l=0.13u
+Xd6p dn6 d6 vdd vdd sg13_lv_pmos w=6u l=0.13u
 Xe6n dp6 dn6 vss vss sg13_lv_nmos w=4u l=0.13u
 Xe6p dp6 dn6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ drives the 32 um vss switch
 Xu6n ua6 u6 vss vss sg13_lv_nmos w=4u l=0.13u
 Xu6p ua6 u6 vdd vdd sg13_lv_pmos w=3u l=0.13u
 Xv6n ub6 ua6 vss vss sg13_lv_nmos w=4u l=0.13u
 Xv6p ub6 ua6 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-Xw6n un6 ub6 vss vss sg13_lv_nmos w=48u l=0.13u ng=8 $ about 0.6 pF of switch gates
-Xw6p un6 ub6 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
+Xw6n un6 ub6 vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ about 0.4 pF of vref switch gate
+Xw6p un6 ub6 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
 
 * Weight 64 switches
+* One vmid switch gated by the NOR of d and u replaces a series pair of twice the width,
+* so a step charges half the gate and the plate carries half the junction.
 Xs6g b6 dp6 vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ about 25 ohm at ss_hot
 Xs6r b6 un6 vref vref sg13_lv_pmos w=192u l=0.13u ng=32 $ about 27 ohm at ss_hot with 0.8 V of drive
-Xs6m b6 dn6 m6 vss sg13_lv_nmos w=120u l=0.2u ng=30 $ returns the MSB plate to vmid early in tracking, about 6 mV less sampling error on a 1 V step
-Xs6q m6 un6 vmid vss sg13_lv_nmos w=120u l=0.2u ng=30
+Xs6m b6 g6 vmid vss sg13_lv_nmos w=60u l=0.2u ng=15 $ returns the MSB plate to vmid early in tracking
 
 * Injection cancellation on vmid
-* The MSB pair dumps about 40 fF x 1.2 V of channel and overlap charge on vmid when it
-* opens. Each cap takes the opposite edge of the same step, dp6 for a d step and ub6
-* for a u step, so vmid is not left to recover through its 50 ohm source.
-Xk6d vmid dp6 cap_cmim w=3u l=3u
-Xk6u vmid ub6 cap_cmim w=3u l=3u
+* The vmid switch dumps its channel and overlap charge on vmid when it opens. Each cap
+* takes the opposite edge of the same step, dp6 for a d step and ub6 for a u step, so
+* vmid is not left to recover through its 50 ohm source.
+Xk6d vmid dp6 cap_cmim w=2.1u l=2.1u
+Xk6u vmid ub6 cap_cmim w=2.1u l=2.1u
 
 * Weight 32
-* Pairs of the lower weights are 4.5 um per unit, because the plates they hold are kicked
-* by every larger step and recover through them.
-Xd5n dn5 d5 vss vss sg13_lv_nmos w=3.9u l=0.13u
-Xd5p dn5 d5 vdd vdd sg13_lv_pmos w=7.8u l=0.13u ng=3
-Xu5n un5 u5 vss vss sg13_lv_nmos w=5.2u l=0.13u ng=3
-Xu5p un5 u5 vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=3
-Xs5g b5 d5 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-Xs5r b5 un5 vref vref sg13_lv_pmos w=64u l=0.13u ng=16
-Xs5m b5 dn5 m5 vss sg13_lv_nmos w=144u l=0.2u ng=36 $ L=0.2 has the lowest on-resistance at a 0.4 V source
-Xs5q m5 un5 vmid vss sg13_lv_nmos w=144u l=0.2u ng=36
+* The vmid switches of the lower weights have 2.25 um a unit (a series pair of 4.5 um below
+* weight 16), because the plates they hold are kicked by every larger step and recover
+* through them.
+Xg5a g5 d5 vss vss sg13_lv_nmos w=4u l=0.13u $ vmid switch gate, about 0.25 pF
+Xg5b g5 u5 vss vss sg13_lv_nmos w=4u l=0.13u
+Xg5c g5m d5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xg5d g5 u5 g5m vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xd5n dn5 d5 vss vss sg13_lv_nmos w=2u l=0.13u
+Xd5p dn5 d5 vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xe5n dp5 dn5 vss vss sg13_lv_nmos w=2u l=0.13u
+Xe5p dp5 dn5 vdd vdd sg13_lv_pmos w=6u l=0.13u
+Xu5n un5 u5 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ about 0.2 pF of vref switch gate
+Xu5p un5 u5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xs5g b5 dp5 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+Xs5r b5 un5 vref vref sg13_lv_pmos w=96u l=0.13u ng=16 $ 3 um a unit, as on the MSB
+Xs5m b5 g5 vmid vss sg13_lv_nmos w=72u l=0.2u ng=18 $ L=0.2 has the lowest on-resistance at a 0.4 V source
 
 * Weight 16
-Xd4n dn4 d4 vss vss sg13_lv_nmos w=2u l=0.13u
-Xd4p dn4 d4 vdd vdd sg13_lv_pmos w=3.9u l=0.13u
-Xu4n un4 u4 vss vss sg13_lv_nmos w=2.6u l=0.13u
-Xu4p un4 u4 vdd vdd sg13_lv_pmos w=5.2u l=0.13u
-Xs4g b4 d4 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xs4r b4 un4 vref vref sg13_lv_pmos w=32u l=0.13u ng=8
-Xs4m b4 dn4 m4 vss sg13_lv_nmos w=72u l=0.2u ng=18
-Xs4q m4 un4 vmid vss sg13_lv_nmos w=72u l=0.2u ng=18
+Xg4a g4 d4 vss vss sg13_lv_nmos w=2u l=0.13u
+Xg4b g4 u4 vss vss sg13_lv_nmos w=2u l=0.13u
+Xg4c g4m d4 vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xg4d g4 u4 g4m vdd sg13_lv_pmos w=4u l=0.13u
+Xd4n dn4 d4 vss vss sg13_lv_nmos w=1u l=0.13u
+Xd4p dn4 d4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xe4n dp4 dn4 vss vss sg13_lv_nmos w=1u l=0.13u
+Xe4p dp4 dn4 vdd vdd sg13_lv_pmos w=3u l=0.13u
+Xu4n un4 u4 vss vss sg13_lv_nmos w=4u l=0.13u
+Xu4p un4 u4 vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xs4g b4 dp4 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+Xs4r b4 un4 vref vref sg13_lv_pmos w=48u l=0.13u ng=8
+Xs4m b4 g4 vmid vss sg13_lv_nmos w=36u l=0.2u ng=9
 
 * Weight 8
 Xd3n dn3 d3 vss vss sg13_lv_nmos w=1u l=0.13u

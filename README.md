@@ -34,7 +34,7 @@ Each block is one hand-written subcircuit in netlists/, with the reason for each
 |---|---|
 | bootstrap | bootstrapped NMOS sampling switch (24 um) with a 490 fF boost capacitor and a cascoded gate pull-down, one per side |
 | short | top-plate short boosted from vmid plus vdd, and the two power-down clamps of the top plates |
-| cdac | one side: binary cap_cmim array (weights 64 to 1 of a 15.9 fF unit, no dummy, common-centroid order), bottom-plate switches to vref, vmid and vss with their drivers, vref and vmid decoupling |
+| cdac | one side: binary cap_cmim array (weights 64 to 1 of a 15.9 fF unit, no dummy, common-centroid order), bottom-plate switches to vref, vmid and vss with their drivers (on weights 64 to 16 one vmid switch gated by a NOR of the two bit lines), vref and vmid decoupling |
 | comparator | StrongARM latch with an NMOS input pair, the 6-bit differential trim of switched MOS capacitors on both integration nodes, output inverters, drawn in Magic by layout/comparator.tcl |
 | bitcell, arm | static bit cell with a capture stack on a shared footer (8 placed), and the stage that arms the next cell from the bit lines of the cell above (7 placed) |
 | loop | comparator clock loop: valid detection, firing gate and clock driver, three gates each way, and the capture footer that a granted timeout turns off |
@@ -75,7 +75,7 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS | drawn and extracted comparator, CI run of ea57b3a |
 | model_agreement, interleave_spurs, search rows | | | | | | not built | model not built |
 
-At tt every conversion is forced at bit 0, and the codes of the convert staircase read up to 2 LSB high (3 LSB in one mismatch sample), which the DAC race of the large steps explains together with the forced LSB (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The arbiter and the completion detector keep every accepted record free of a code output that is still between the rails 50 ps after ready. In the CI run of commit d539da6 a decision that came 49 ps after the grant left a register bit between the rails for 0.8 ns at tt, and ready rose before it settled (ready_sweep). The clocked keeper takes such a bit to a rail within about 0.3 ns, and the sweep now keeps at least 245 ps of margin at every corner.
+The convert staircase ends on the centres of codes 40 and 216, which put a residue of about 8 LSB before the bit-5 decision on the side that an unsettled weight-32 step turns. Before the DAC drivers were reworked, that race read code 40 as 31 at tt. The vmid switches of weights 64 to 16 now open from a NOR of their bit lines, so the large steps settle two to three times faster at every corner, and both codes read within 1 LSB at tt and ff_hot. At tt every conversion is still forced at bit 0, and the staircase reads at most 2 LSB high, at +0.597 V (where the range of 0.99 and the forced LSB add up to about that) and at -0.453 V (not traced). The comparison after the MSB step still fires about 100 ps before that step has settled to 1/4 LSB, which stands in signoff/pending as dac_race (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The arbiter and the completion detector keep every accepted record free of a code output that is still between the rails 50 ps after ready. In the CI run of commit d539da6 a decision that came 49 ps after the grant left a register bit between the rails for 0.8 ns at tt, and ready rose before it settled (ready_sweep). The clocked keeper takes such a bit to a rail within about 0.3 ns, and the sweep now keeps at least 245 ps of margin at every corner.
 
 ![Spectrum of the sine_low record at ff_hot](doc/plots/spectrum_ff_hot.png)
 

@@ -6,9 +6,9 @@ The convert staircase had nine levels, and none of them put a residue of about 8
 
 ## Cause
 
-The loop fires the next comparison 150 to 230 ps after a capture (the bit line crossing vdd/2). At that fire the top-plate difference still had 130 mV of its 200 mV weight-32 step to go, and 80 mV 100 ps later. The large steps settled to 1/4 LSB only 530 to 720 ps after the capture. Three things made the weight-32 and weight-16 steps slow:
+The loop fires the next comparison 147 to 235 ps after a capture (the bit line crossing vdd/2). At that fire the top-plate difference still had 110 to 133 mV of its 200 mV weight-32 step to go, and up to 90 mV 100 ps later. In the step deck described under Results, the weight-32 and weight-16 steps settled to 1/4 LSB 602 and 558 ps after the bit line crossing. Three things made the weight-32 and weight-16 steps slow:
 
-- Each vmid switch was a series pair of 4.5 um a unit at L = 0.2 um, gated by dn and un. The single inverters that drove dn and un saw about 0.5 pF each, so both edges took 150 to 250 ps.
+- Each vmid switch was a series pair of 4.5 um a unit at L = 0.2 um, gated by dn and un. The single inverters that drove dn and un saw about 0.5 pF each by the gate areas, and in cdac_settle dn5 and un5 crossed half the supply only 177 and 132 ps after the driver input.
 - The vss switch closed straight from the bit line while the pair opened one inverter later, so both conducted and vmid fell by 55 mV at tt.
 - The vref switch was 2 um a unit, and with 0.8 V of gate drive it settled the bottom plate with a time constant near 90 ps.
 
@@ -31,7 +31,7 @@ cdac_settle (from the driver input edge, `signoff sim` of signoff/dogwood.toml o
 
 cdac_settle drives d6 and u6 from a kit buf_1, which now also drives the NOR's gates, so its MSB figure at ss_cold does not move. A hand-run step deck that drives the three steps from bit-cell inverters gave, from the bit line crossing vdd/2 to 1/4 LSB of the plate difference, 382, 602 and 558 ps before and 296, 201 and 213 ps after at tt (MSB, weight 32, weight 16), and 225, 137 and 160 ps after at ff_hot. The vdd energy of the three steps and their reset fell from 3.16 to 2.81 pJ at tt. In the private staircase deck at tt and 125 MS/s, the mean vdd power over 22 conversions fell from 1.309 to 1.279 mW and the vref power from 0.120 to 0.083 mW, and the CPU time of the run did not change (830 and 818 s side by side).
 
-The private staircase deck read every one of its 22 levels within 1 LSB after the change at tt (125 and 62.5 MS/s), at ff_hot (125 MS/s) and at ss_cold (62.5 MS/s). The plate difference 100 ps after each fire was within 3.4 mV of its settled value at tt, against 80 mV before.
+The private staircase deck read every one of its 22 levels within 1 LSB after the change at tt (125 and 62.5 MS/s), at ff_hot (125 MS/s) and at ss_cold (62.5 MS/s). The plate difference 100 ps after each fire was within 3.7 mV of its settled value at tt, against up to 90 mV before.
 
 ## Attempts not kept
 
@@ -45,6 +45,6 @@ A hold in the loop delayed each comparison from the MSB capture until bit 4 was 
 
 ## Status
 
-The comparisons after the weight-32 and weight-16 steps fire at about the time their steps settle at tt (fire 155 to 210 ps after the capture, settle 201 and 213 ps), and the comparison after the MSB step fires about 100 ps before the MSB step has settled to 1/4 LSB, because the MSB step ends on the recovery of vref through its 5 ohm source. The strict order, every large step settled before the next comparison starts to integrate, is therefore not met, and it stands in signoff/pending (``dac_race``) with these figures. At the ss corners the staircase at 125 MS/s reads code 40 as 28 and code 216 as 196 to 200 (`signoff sim` runs of 2026-12-22), where the loop and the comparator leave six decisions before the timeout and the loop fires the comparison after the weight-32 or weight-16 step before that step has settled.
+The comparisons after the weight-32 and weight-16 steps fire at about the time their steps settle at tt (fire 146 to 217 ps after the capture, settle 201 and 213 ps), and the comparison after the MSB step fires about 100 ps before the MSB step has settled to 1/4 LSB, because the MSB step ends on the recovery of vref through its 5 ohm source. The strict order, every large step settled before the next comparison starts to integrate, is therefore not met, and it stands in signoff/pending (``dac_race``) with these figures. At the ss corners the staircase at 125 MS/s reads code 40 as 28 and code 216 as 196 to 200 (`signoff sim` runs of 2026-12-22), where the loop and the comparator leave six decisions before the timeout and the loop fires the comparison after the weight-32 or weight-16 step before that step has settled.
 
 benches/dac_race.sp, the hand bench with hold runs, was written for the gate-delay timeout of commit e1be2e7 and was not rerun, because its first measured conversion comes before the period timer has woken.

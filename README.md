@@ -75,13 +75,13 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS | drawn and extracted comparator, CI run of ea57b3a |
 | model_agreement, interleave_spurs, search rows | | | | | | not built | model not built |
 
-The convert staircase ends on the centres of codes 40 and 216, which put a residue of about 8 LSB before the bit-5 decision on the side that an unsettled weight-32 step turns. Before the DAC drivers were reworked, that race read code 40 as 31 at tt. The vmid switches of weights 64 to 16 now open from a NOR of their bit lines, so the large steps settle two to three times faster at every corner, and both codes read within 1 LSB at tt and ff_hot. At tt every conversion is still forced at bit 0, and the staircase reads at most 2 LSB high, at +0.597 V (where the range of 0.99 and the forced LSB add up to about that) and at -0.453 V (not traced). The comparison after the MSB step still fires about 100 ps before that step has settled to 1/4 LSB, which stands in signoff/pending as dac_race (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The arbiter and the completion detector keep every accepted record free of a code output that is still between the rails 50 ps after ready. In the CI run of commit d539da6 a decision that came 49 ps after the grant left a register bit between the rails for 0.8 ns at tt, and ready rose before it settled (ready_sweep). The clocked keeper takes such a bit to a rail within about 0.3 ns, and the sweep now keeps at least 245 ps of margin at every corner.
+The convert staircase ends on the centres of codes 40 and 216, which put a residue of about 8 LSB before the bit-5 decision on the side that an unsettled weight-32 step turns. Before the DAC drivers were reworked, that race read code 40 as 31 at tt. The vmid switches of weights 64 to 16 now open from a NOR of their bit lines, so the large steps settle two to three times faster at every corner, and both codes read within 1 LSB at tt and ff_hot. At tt every conversion is still forced at bit 0, and the staircase reads at most 2 LSB high, at +0.597 V (where the range of 0.99 and the forced LSB add up to about that) and at -0.453 V (not traced). The comparison after the MSB step still fires about 100 ps before that step has settled to 1/4 LSB, which stands in signoff/pending as dac_race (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The arbiter and the completion detector keep every accepted record free of a code output that is still between the rails 50 ps after ready. In the CI run of commit d539da6 a decision that came 49 ps after the grant left a register bit between the rails for 0.8 ns at tt, and ready rose before it settled (ready_sweep). The clocked keeper takes such a bit to a rail within about 0.3 ns, and the sweep keeps at least 166 ps of margin at every corner (`signoff sim` of 2026-12-22).
 
 ![Spectrum of the sine_low record at ff_hot](doc/plots/spectrum_ff_hot.png)
 
 The spectrum is the sine_low record at ff_hot of the CI run of commit dc1d709. `make spectrum` runs the same bench at tt and writes doc/plots/spectrum_tt.png.
 
-Block figures from the two block benches that the sign-off runs at every corner (CI run of commit ea57b3a, extracted comparator). The plan budgets are stretch rows that gate nothing, except the timeout and tracking, which are project rows. The other block benches are hand runs and are not run by the sign-off, because no row uses them.
+Block figures from the two block benches that the sign-off runs at every corner, with the extracted comparator (comparator_delay from the CI run of commit ea57b3a, sequencer_timing from `signoff sim` of 2026-12-22 with the bit lines loaded for the reworked DAC drivers). The plan budgets are stretch rows that gate nothing, except the timeout and tracking, which are project rows. The other block benches are hand runs and are not run by the sign-off, because no row uses them.
 
 | Bench | Figure | Budget | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -90,12 +90,12 @@ Block figures from the two block benches that the sign-off runs at every corner 
 | comparator_delay | regeneration time constant (ps) | 75 | 54 | 134 | 103 | 36 |
 | comparator_delay | integration node (fF) | 36 | 57.1 | 56.0 | 55.5 | 58.0 |
 | comparator_delay | input capacitance, clock low (fF) | 8.6 | 11.17 | 11.07 | 11.07 | 11.24 |
-| sequencer_timing | MSB stored after clk (ns) | 0.65 | 0.81 | 1.23 | 1.21 | 0.61 |
-| sequencer_timing | cycle for a 20 mV residue (ps) | 667 | 844 | 1273 | 1252 | 642 |
+| sequencer_timing | MSB stored after clk (ns) | 0.65 | 0.83 | 1.26 | 1.24 | 0.63 |
+| sequencer_timing | cycle for a 20 mV residue (ps) | 667 | 844 | 1271 | 1250 | 642 |
 | sequencer_timing | timeout, later and earlier capacitor (ns) | 5.5 to 5.85 | 5.60, 5.55 | 5.78, 5.69 | 5.84, 5.71 | 5.78, 5.75 |
 | sequencer_timing | tracking window at 125 MS/s (ns) | 1.8 | 2.18 | 1.89 | 1.83 | 2.06 |
 
-The comparator and the loop miss their budgets at the ss corners, so only four decisions fit before the timeout there and seven at tt. In the full converter the timeout comes later than in sequencer_timing (about 5.7 ns at tt and 6.0 to 6.5 ns at ss in the CI records), which the next work has to explain before the tracking row can stand for the converter. doc/notes/ records each design failure with its cause and fix, and doc/notes/crossed-corners.md the block benches at the crossed corners.
+The comparator and the loop miss their budgets at the ss corners, so six decisions fit before the timeout there in the convert runs and seven at tt. In the full converter the timeout comes later than in sequencer_timing (about 5.7 ns at tt and 6.0 to 6.5 ns at ss in the CI records), which the next work has to explain before the tracking row can stand for the converter. doc/notes/ records each design failure with its cause and fix, and doc/notes/crossed-corners.md the block benches at the crossed corners.
 
 ## Comparator layout
 
@@ -117,7 +117,7 @@ Run the converter on a full-scale sine at the typical corner and plot its spectr
 make spectrum
 ```
 
-The sine run alone takes about 50 minutes of one core (CI run of commit ea57b3a).
+The sine run alone took about 60 minutes of one core in a `signoff sim` run of 2026-12-22.
 
 Run the project's own tests (the measurements and the search logic's leakage):
 
@@ -125,7 +125,7 @@ Run the project's own tests (the measurements and the search logic's leakage):
 make test
 ```
 
-Run the whole sign-off, as CI does (about 84 minutes on 8 cores in the CI run of commit ea57b3a):
+Run the whole sign-off, as CI does (84 minutes on 8 cores in the CI run of commit ea57b3a, before the sine runs grew past 60 minutes, doc/notes/ci-time.md):
 
 ```
 make signoff

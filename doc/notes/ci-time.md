@@ -36,8 +36,21 @@ The figures come from `.ci/run` of commit ea57b3a on a clean clone with an empty
 
 The sign-off starts the eight sine runs first, so the longest runs do start first. The tt and ff_hot sine runs set the wall time. They end about 52 to 54 minutes in, and the converter, sweep and block runs fill the remaining 30 minutes. 609 CPU-minutes on 8 cores is 76 minutes, so the wall time is about 8 minutes above the CPU total divided by 8.
 
+## Run with the reworked DAC drivers
+
+A clean-clone `.ci/run` of commit 4b4e131 (the NOR-gated vmid switches and the eleven-level staircase) on 2026-12-22, on 8 cores with an empty HOME, was stopped after 65 minutes, because the sine runs at tt and ff_hot had each been killed at the 60-minute time-out. comparator.toml had ended with SIGNOFF PASS. The CPU time of each sine run, read from /proc every 15 s from 30 minutes into the run, was:
+
+| Run | CPU min |
+|---|---|
+| sine_low tt, sine_high tt | 59.8 and 59.8, killed at the time-out |
+| sine_low ff_hot, sine_high ff_hot | 59.8 and 59.5, killed at the time-out |
+| sine_low ss_cold, sine_high ss_cold | 50.1 and 49.2 |
+| sine_low ss_hot, sine_high ss_hot | 46.5 and 47.4 |
+
+At the ss corners six decisions now fit before the timeout where four did, and those runs cost about half as much again as in the CI run of commit ea57b3a. At tt and ff_hot the number of decisions did not change, and the rise of at least 15 % was not traced. A private staircase deck of 22 conversions at tt cost 830 s with the old drivers and 818 s with the new ones, side by side, so the rise is not in the DAC's own cost on a staircase. The sine benches now have 90 minutes.
+
 ## Against the limits
 
 - The tt and ff_hot sine runs take 50 to 52.5 CPU-minutes, against 41 to 46 in the CI run of commit d539da6. The records are 4 % longer (188 periods against 180), and the rest of the rise came with the clocked register keeper and the reworked timer. That rise was not traced to one of them. The runs end 6 to 8 minutes inside their 60-minute time-out, which leaves too little margin on a loaded machine.
-- No setting was changed for simulation speed in this run, so the settings comparison that the issue on CI time asks for has not been made yet. doc/notes/simulator-settings.md holds the earlier comparisons of trap, KLU and the largest step.
+- No setting was changed for simulation speed in this run, so the comparison of simulator settings has not been made yet. doc/notes/simulator-settings.md holds the earlier comparisons of trap, KLU and the largest step.
 - The places to cut are, in order of CPU: the wake-up and calibration that each sine run repeats (about 50 of its 188 periods), the four 62.5 MS/s convert runs (62 CPU-minutes), and the offset searches.

@@ -29,7 +29,7 @@ cdac_settle (from the driver input edge, `signoff sim` of signoff/dogwood.toml o
 | w32_settle_diff_ps, before | 591 | 695 | 691 | 492 |
 | w32_settle_diff_ps, after | 289 | 443 | 407 | 202 |
 
-cdac_settle drives d6 and u6 from a kit buf_1, which now also drives the NOR's gates, so its MSB figure at ss_cold does not move. A hand-run step deck that drives the three steps from bit-cell inverters gave, from the bit line crossing vdd/2 to 1/4 LSB of the plate difference, 382, 602 and 558 ps before and 296, 201 and 213 ps after at tt (MSB, weight 32, weight 16), and 225, 137 and 160 ps after at ff_hot. The vdd energy of the three steps and their reset fell from 3.16 to 2.81 pJ at tt. In the private staircase deck at tt and 125 MS/s, the mean vdd power over 22 conversions fell from 1.309 to 1.279 mW and the vref power from 0.120 to 0.083 mW, and the CPU time of the run did not change (830 and 818 s side by side).
+cdac_settle drives d6 and u6 from a kit buf_1, which now also drives the NOR's gates, so its MSB figure at ss_cold does not move. A hand-run step deck that drives the three steps from bit-cell inverters gave, from the bit line crossing vdd/2 to 1/4 LSB of the plate difference, 382, 602 and 558 ps before and 296, 201 and 213 ps after at tt (MSB, weight 32, weight 16), and 225, 137 and 160 ps after at ff_hot. The vdd energy of the three steps and their reset fell from 3.16 to 2.81 pJ at tt. In the private staircase deck at tt and 125 MS/s, the mean vdd power over 22 conversions fell from 1.309 to 1.279 mW and the vref power from 0.120 to 0.083 mW, and the CPU time of the run did not change (830 and 818 s side by side). The same deck with 24 periods of the full-scale sine instead of the staircase cost 642 s before and 774 s after, so the new drivers make a sine run about a fifth slower, for a reason not yet found (doc/notes/ci-time.md).
 
 The private staircase deck read every one of its 22 levels within 1 LSB after the change at tt (125 and 62.5 MS/s), at ff_hot (125 MS/s) and at ss_cold (62.5 MS/s). The plate difference 100 ps after each fire was within 3.7 mV of its settled value at tt, against up to 90 mV before.
 

@@ -47,7 +47,7 @@ A clean-clone `.ci/run` of commit 4b4e131 (the NOR-gated vmid switches and the e
 | sine_low ss_cold, sine_high ss_cold | 50.1 and 49.2 |
 | sine_low ss_hot, sine_high ss_hot | 46.5 and 47.4 |
 
-At the ss corners six decisions now fit before the timeout where four did, and those runs cost about half as much again as in the CI run of commit ea57b3a. At tt and ff_hot the number of decisions did not change, and the rise of at least 15 % was not traced. A private staircase deck of 22 conversions at tt cost 830 s with the old drivers and 818 s with the new ones, side by side, so the rise is not in the DAC's own cost on a staircase. The sine benches now have 90 minutes.
+At the ss corners six decisions now fit before the timeout where four did, and those runs cost about half as much again as in the CI run of commit ea57b3a. At tt and ff_hot the number of decisions did not change. A private deck of the converter without the search (the sequencer, both DAC halves and the extracted comparator at trim code 32) cost 830 s with the old drivers and 818 s with the new ones on a staircase of 22 conversions at tt, but 642 s and 774 s on 24 periods of the full-scale sine, side by side. The new drivers therefore cost about a fifth more CPU time on a sine, for a reason not yet found, and that explains the rise at tt and ff_hot. The sine benches now have 90 minutes.
 
 ## Against the limits
 

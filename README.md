@@ -48,31 +48,31 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the CI run of commit ea57b3a on 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, 84 minutes on 8 cores, 609 CPU-minutes), the first with a record at every corner. That run signed comparator.toml off (SIGNOFF PASS) and ended SIGNOFF OPEN for dogwood.toml, every failing row being listed in signoff/pending. Against the CI run of commit d539da6 the register regenerates a bit that closes between the rails through a clocked keeper and stays open in power-down, the timer's mirror pairs are longer with a kick that charges them at wake-up, the converter decks fall back on a short transient from rest when their operating point does not converge (doc/notes/operating-point-ss-cold.md), and the sine records run 188 periods, because the search ends about eight periods later at ss. The model figures do not exist yet. doc/notes/ci-time.md gives the cost of each run.
+Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from `signoff sim` runs of signoff/dogwood.toml on 2026-12-22 with the netlists of commit 69a673e (the NOR-gated vmid switches and the eleven-level convert staircase), unless the source column names the clean-clone CI run of commit 4b4e131 of the same day. That CI run signed comparator.toml off (SIGNOFF PASS) and was stopped after 65 minutes, because its four sine runs at tt and ff_hot were killed at the 60-minute time-out, so it gave no verdict for dogwood.toml. The sine benches now have 90 minutes, and that setting has not been through CI yet. The trim, offset and comparator figures come from the CI run of commit ea57b3a on 2026-12-21, whose blocks they share. The model figures do not exist yet. doc/notes/ci-time.md gives the cost of each run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 32.3 | 20.8 | 21.4 | 30.7 | open | extracted comparator, CI run of ea57b3a |
-| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 32.8 | 18.4 | record refused, no tone in bin 63 | 31.4 | open | extracted comparator, CI run of ea57b3a |
-| range, from sine_low | 0.998 to 1.003 | 0.9898 | 0.9414 | 0.9498 | 0.9881 | open | extracted comparator, CI run of ea57b3a |
-| power (125 MS/s) | at most 1.5 mW | 1.468 | | | | met | extracted comparator, CI run of ea57b3a |
-| forced_fraction, sine_low | reported | 1.00 | 1.00 | 1.00 | 0.00 | | extracted comparator, CI run of ea57b3a |
-| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | met | extracted comparator, CI run of ea57b3a |
-| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / 31 | 1 / 15 | 1 / 1 | open | extracted comparator, CI run of ea57b3a |
-| convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 3, 2, 2 | | | | open | extracted comparator, CI run of ea57b3a |
-| wake (62.5 / 125 MS/s) | at most 1000 ns | 709 / 357 | 711 / 397 | 711 / 421 | 709 / 356 | met | extracted comparator, CI run of ea57b3a |
-| ready_margin, project row (62.5 / 125 MS/s) | at least 100 ps | 453 / 322 | 704 / 739 | 745 / 557 | 309 / 330 | met | extracted comparator, CI run of ea57b3a |
-| ready_sweep, project row | at least 100 ps | 382 | 550 | 419 | 245 | met | extracted comparator, CI run of ea57b3a |
-| timeout, later capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.60 | 5.78 | 5.836 | 5.78 | met | extracted comparator, CI run of ea57b3a |
-| timeout, earlier capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.55 | 5.69 | 5.71 | 5.75 | met | extracted comparator, CI run of ea57b3a |
-| timeout, 3 mismatch samples at tt (later / earlier) | 5.5 to 5.85 ns | 5.75, 5.62, 5.54 / 5.71, 5.55, 5.51 | | | | met | extracted comparator, CI run of ea57b3a |
-| tracking (125 MS/s) | at least 1.8 ns | 2.18 | 1.89 | 1.83 | 2.06 | met | extracted comparator, CI run of ea57b3a |
+| sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 39.9 | record refused, code bit 2 between the rails at ready | record refused, a conversion neither stored bit 0 nor timed out | not finished at the time of writing | open | tt and ff_hot extracted comparator, `signoff sim` of 2026-12-22, ss extracted comparator, CI run of 4b4e131 |
+| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | not finished at the time of writing | 24.4 | record refused, no tone in bin 63 | not finished at the time of writing | open | tt and ff_hot extracted comparator, `signoff sim` of 2026-12-22, ss extracted comparator, CI run of 4b4e131 |
+| range, from sine_low | 0.998 to 1.003 | 0.9940 | | | not finished at the time of writing | open | extracted comparator, `signoff sim` of 2026-12-22 |
+| power (125 MS/s) | at most 1.5 mW | 1.392 | | | | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| forced_fraction, sine_low | reported | 1.00 | | | not finished at the time of writing | | extracted comparator, `signoff sim` of 2026-12-22 |
+| convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / 16 | 1 / 20 | 1 / 1 | open | extracted comparator, `signoff sim` of 2026-12-22 |
+| convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 2, 2, 2 | | | | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| wake (62.5 / 125 MS/s) | at most 1000 ns | 709 / 357 | 712 / 397 | 712 / 421 | 709 / 356 | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| ready_margin, project row (62.5 / 125 MS/s) | at least 100 ps | 451 / 443 | 703 / 696 | 740 / 735 | 308 / 325 | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| ready_sweep, project row | at least 100 ps | 364 | 375 | 533 | 166 | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| timeout, later capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.60 | 5.78 | 5.836 | 5.78 | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| timeout, earlier capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.55 | 5.69 | 5.71 | 5.75 | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| timeout, 3 mismatch samples at tt (later / earlier) | 5.5 to 5.85 ns | 5.75, 5.62, 5.54 / 5.71, 5.54, 5.51 | | | | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| tracking (125 MS/s) | at least 1.8 ns | 2.18 | 1.89 | 1.83 | 2.06 | met | extracted comparator, `signoff sim` of 2026-12-22 |
 | trim_span | at least 24 mV | 40.8 | 26.6 | 36.3 | 56.7 | met | extracted comparator, CI run of ea57b3a |
 | trim_step | at most 2 mV | 1.43 | 0.98 | 1.38 | 1.90 | met | extracted comparator, CI run of ea57b3a |
 | offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | met, -1.98 to -0.02 over all corners | extracted comparator, CI run of ea57b3a |
-| standby | at most 10 uA | | | | 9.38 | met | extracted comparator, CI run of ea57b3a |
-| stress, project row | at most 1.65 V | | | | 1.557 | met | schematic bootstrap, CI run of ea57b3a |
-| comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS | drawn and extracted comparator, CI run of ea57b3a |
+| standby | at most 10 uA | | | | 9.36 | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| stress, project row | at most 1.65 V | | | | 1.557 | met | schematic bootstrap, `signoff sim` of 2026-12-22 |
+| comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS | drawn and extracted comparator, CI run of 4b4e131 |
 | model_agreement, interleave_spurs, search rows | | | | | | not built | model not built |
 
 The convert staircase ends on the centres of codes 40 and 216, which put a residue of about 8 LSB before the bit-5 decision on the side that an unsettled weight-32 step turns. Before the DAC drivers were reworked, that race read code 40 as 31 at tt. The vmid switches of weights 64 to 16 now open from a NOR of their bit lines, so the large steps settle two to three times faster at every corner, and both codes read within 1 LSB at tt and ff_hot. At tt every conversion is still forced at bit 0, and the staircase reads at most 2 LSB high, at +0.597 V (where the range of 0.99 and the forced LSB add up to about that) and at -0.453 V (not traced). The comparison after the MSB step still fires about 100 ps before that step has settled to 1/4 LSB, which stands in signoff/pending as dac_race (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The arbiter and the completion detector keep every accepted record free of a code output that is still between the rails 50 ps after ready. In the CI run of commit d539da6 a decision that came 49 ps after the grant left a register bit between the rails for 0.8 ns at tt, and ready rose before it settled (ready_sweep). The clocked keeper takes such a bit to a rail within about 0.3 ns, and the sweep keeps at least 166 ps of margin at every corner (`signoff sim` of 2026-12-22).

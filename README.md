@@ -53,7 +53,7 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
 | sndr_low (9/128 fs, 125 MS/s) | at least 43 dB | 39.9 | record refused, code bit 2 between the rails at ready | record refused, a conversion neither stored bit 0 nor timed out | not finished at the time of writing | open | tt and ff_hot extracted comparator, `signoff sim` of 2026-12-22, ss extracted comparator, CI run of 4b4e131 |
-| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | not finished at the time of writing | 24.4 | record refused, no tone in bin 63 | not finished at the time of writing | open | tt and ff_hot extracted comparator, `signoff sim` of 2026-12-22, ss extracted comparator, CI run of 4b4e131 |
+| sndr_high (63/128 fs, 125 MS/s) | at least 40 dB | 40.1 | 24.4 | record refused, no tone in bin 63 | not finished at the time of writing | open | tt and ff_hot extracted comparator, `signoff sim` of 2026-12-22, ss extracted comparator, CI run of 4b4e131 |
 | range, from sine_low | 0.998 to 1.003 | 0.9940 | | | not finished at the time of writing | open | extracted comparator, `signoff sim` of 2026-12-22 |
 | power (125 MS/s) | at most 1.5 mW | 1.392 | | | | met | extracted comparator, `signoff sim` of 2026-12-22 |
 | forced_fraction, sine_low | reported | 1.00 | | | not finished at the time of writing | | extracted comparator, `signoff sim` of 2026-12-22 |

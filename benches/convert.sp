@@ -70,7 +70,7 @@ c0 code0 0 10f
 
 * shunt every node by 10 Gohm, because the operating point does not converge at ss_cold without it
 .option method=gear rshunt=1e10
-.save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xsequence.xp0) v(xdut.xsequence.xn0) v(xdut.xsequence.timeout)
+.save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xchannel.xsequence.xp0) v(xdut.xchannel.xsequence.xn0) v(xdut.xchannel.xsequence.timeout)
 
 .tran 50p {stop}
 
@@ -85,9 +85,9 @@ optran 1 1 1 10p 10n 0
 set wr_singlescale
 set wr_vecnames
 run
-let xp0 = v(xdut.xsequence.xp0)
-let xn0 = v(xdut.xsequence.xn0)
-let timeout = v(xdut.xsequence.timeout)
+let xp0 = v(xdut.xchannel.xsequence.xp0)
+let xn0 = v(xdut.xchannel.xsequence.xn0)
+let timeout = v(xdut.xchannel.xsequence.timeout)
 wrdata convert.txt pd clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0 xp0 xn0 timeout
 .endc
 

@@ -6,9 +6,12 @@
 .param vdd=1.2
 .param period=8n
 .param release={2.75*period}
-* The search ends about eight periods later at ss than at tt, and the record still needs
-* 128 conversions after it.
-.param stop={188*period}
+* Start the channel already trimmed: wake-up and the search are the convert bench's, at
+* every corner, and would cost a quarter of each sine run. cal_done rises three periods
+* after release, ready first rises in the second conversion after it, and the 128
+* conversions of the record end by period 137.
+.param done={release + 3*period}
+.param stop={140*period}
 .param frequency={bin/(128*period)}
 
 * Comparator and sampling noise, an estimate: the comparator's .noise figure at its worst
@@ -30,17 +33,30 @@ vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)
 xpd pd pd_source vdd_bench 0 sg13g2_buf_1
 xspeed speed_pin vdd_bench vdd_bench 0 sg13g2_buf_1
 
-* Full-scale sine with seeded noise, running through wake-up
+* Trim code held at 32, the code the search finds at tt (31 at ff_hot); one step moves the
+* offset by well under an LSB, and a constant offset enters neither SNDR nor range
+xtrim5 trim5 vdd_bench vdd_bench 0 sg13g2_buf_1
+xtrim4 trim4 0 vdd_bench 0 sg13g2_buf_1
+xtrim3 trim3 0 vdd_bench 0 sg13g2_buf_1
+xtrim2 trim2 0 vdd_bench 0 sg13g2_buf_1
+xtrim1 trim1 0 vdd_bench 0 sg13g2_buf_1
+xtrim0 trim0 0 vdd_bench 0 sg13g2_buf_1
+xshort cal_short 0 vdd_bench 0 sg13g2_buf_1
+vdone done_source 0 pwl(0 0 {done} 0 {done + 50p} {vdd})
+xdone cal_done done_source vdd_bench 0 sg13g2_buf_1
+
+* Full-scale sine with seeded noise, running from the start
 vsinp sinp_clean 0 sin(0.6 0.4 {frequency})
 vsinn sinn_clean 0 sin(0.6 -0.4 {frequency})
 .include sine_noise.inc
 rinp sinp vinp 50
 rinn sinn vinn 50
 
-* Converter, every output loaded with 10 fF
-xdut vdd 0 vinp vinn vref vmid clk speed_pin pd code7 code6 code5 code4 code3 code2 code1 code0 ready cal_done dogwood
+* Channel without its search, every output and strobe loaded with 10 fF
+xdut vdd 0 vinp vinn vref vmid clk speed_pin pd code7 code6 code5 code4 code3 code2 code1 code0 ready strobe
++ trim5 trim4 trim3 trim2 trim1 trim0 cal_short cal_done channel
 cready ready 0 10f
-ccal cal_done 0 10f
+cstrobe strobe 0 10f
 c7 code7 0 10f
 c6 code6 0 10f
 c5 code5 0 10f
@@ -50,7 +66,7 @@ c2 code2 0 10f
 c1 code1 0 10f
 c0 code0 0 10f
 
-* Power from supply and references, averaged in .control over 128 periods from 396 ns
+* Power from supply and references, averaged in .control over the 128 periods of the record
 bpower power 0 v=-(v(vdd)*i(vvdd) + v(vref_source)*i(vvref) + v(vmid_source)*i(vvmid))
 
 .option method=gear
@@ -72,7 +88,7 @@ let xp0 = v(xdut.xsequence.xp0)
 let xn0 = v(xdut.xsequence.xn0)
 let timeout = v(xdut.xsequence.timeout)
 wrdata sine.txt clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0 xp0 xn0 timeout
-meas tran power_w avg v(power) from=396n to=1420n
+meas tran power_w avg v(power) from=64n to=1088n
 let power_mw = power_w*1000
 print power_mw
 .endc

@@ -43,7 +43,7 @@ c0 code0 0 10f
 bdrawn drawn 0 v=abs(i(vvdd)) + abs(i(vvref)) + abs(i(vvmid))
 
 .option method=gear
-.save v(drawn) i(vvdd) i(vvref) i(vvmid) v(xdut.topp) v(xdut.topn)
+.save v(drawn) i(vvdd) i(vvref) i(vvmid) v(xdut.xchannel.topp) v(xdut.xchannel.topn)
 .tran 50p {40*period}
 
 .control
@@ -59,8 +59,8 @@ let transistor_ua = drawn_a*1e6
 print transistor_ua
 
 * Both top plates must sit at a driven level, not drift
-meas tran plate_p_v max v(xdut.topp) from=200n to=320n
-meas tran plate_n_v max v(xdut.topn) from=200n to=320n
+meas tran plate_p_v max v(xdut.xchannel.topp) from=200n to=320n
+meas tran plate_n_v max v(xdut.xchannel.topn) from=200n to=320n
 .endc
 
 .end

@@ -1,5 +1,8 @@
 * dogwood converter top level
 
+* The channel holds every block but the offset search, so that the sine benches can start it
+* already trimmed.
+
 .include bootstrap.spice
 .include short.spice
 .include cdac.spice
@@ -13,8 +16,9 @@
 .include sequencer.spice
 .include search.spice
 
-.subckt dogwood vdd vss vinp vinn vref vmid clk speed pd
-+ code7 code6 code5 code4 code3 code2 code1 code0 ready cal_done
+.subckt channel vdd vss vinp vinn vref vmid clk speed pd
++ code7 code6 code5 code4 code3 code2 code1 code0 ready strobe
++ trim5 trim4 trim3 trim2 trim1 trim0 cal_short cal_done
 
 * Sample onto the top plates
 xsample_p vinp topp trk pd vdd vss bootstrap
@@ -33,7 +37,15 @@ xsequence clk speed pd cal_short cal_done outp outn trk sh clkc
 + bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 + code7 code6 code5 code4 code3 code2 code1 code0 strobe ready vdd vss sequencer
 
+.ends channel
+
+* Converter: the channel and its offset search
+.subckt dogwood vdd vss vinp vinn vref vmid clk speed pd
++ code7 code6 code5 code4 code3 code2 code1 code0 ready cal_done
+xchannel vdd vss vinp vinn vref vmid clk speed pd
++ code7 code6 code5 code4 code3 code2 code1 code0 ready strobe
++ trim5 trim4 trim3 trim2 trim1 trim0 cal_short cal_done channel
+
 * Search the trim code at wake-up
 xsearch pd strobe code7 trim5 trim4 trim3 trim2 trim1 trim0 cal_short cal_done vdd vss search_logic
-
 .ends dogwood

@@ -48,7 +48,7 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from `signoff sim` runs of signoff/dogwood.toml on 2026-12-22 with the netlists of commit 69a673e (the NOR-gated vmid switches and the eleven-level convert staircase), unless the source column names the clean-clone CI run of commit 4b4e131 of the same day. That CI run signed comparator.toml off (SIGNOFF PASS) and was stopped after 65 minutes, because its four sine runs at tt and ff_hot were killed at the 60-minute time-out, so it gave no verdict for dogwood.toml. The sine benches now have 90 minutes, and that setting has not been through CI yet. The trim, offset and comparator figures come from the CI run of commit ea57b3a on 2026-12-21, whose blocks they share. The model figures do not exist yet. doc/notes/ci-time.md gives the cost of each run.
+Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from `signoff sim` runs of signoff/dogwood.toml on 2026-12-22 with the netlists of commit 69a673e (the NOR-gated vmid switches and the eleven-level convert staircase), unless the source column names the clean-clone CI run of commit 4b4e131 of the same day. That CI run signed comparator.toml off (SIGNOFF PASS) and was stopped after 65 minutes, because its four sine runs at tt and ff_hot were killed at the 60-minute time-out, so it gave no verdict for dogwood.toml. The sine benches now have 90 minutes, and since then they start the channel already trimmed (trim code 32, cal_done raised by the bench three periods after release), without the wake-up and search that the convert bench shows at every corner. That shortens each sine run from 188 to 140 periods. The sine figures below come from the benches before that change; the benches as they stand have run 14 periods at tt by hand (179.6 s, ready first at 67.7 ns) and have not been through CI. The trim, offset and comparator figures come from the CI run of commit ea57b3a on 2026-12-21, whose blocks they share. The model figures do not exist yet. doc/notes/ci-time.md gives the cost of each run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|

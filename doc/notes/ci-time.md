@@ -54,3 +54,9 @@ At the ss corners six decisions now fit before the timeout where four did, and t
 - The tt and ff_hot sine runs take 50 to 52.5 CPU-minutes, against 41 to 46 in the CI run of commit d539da6. The records are 4 % longer (188 periods against 180), and the rest of the rise came with the clocked register keeper and the reworked timer. That rise was not traced to one of them. The runs end 6 to 8 minutes inside their 60-minute time-out, which leaves too little margin on a loaded machine.
 - No setting was changed for simulation speed in this run, so the comparison of simulator settings has not been made yet. doc/notes/simulator-settings.md holds the earlier comparisons of trap, KLU and the largest step.
 - The places to cut are, in order of CPU: the wake-up and calibration that each sine run repeats (about 50 of its 188 periods), the four 62.5 MS/s convert runs (62 CPU-minutes), and the offset searches.
+
+## Sine benches started trimmed
+
+The last CI run on record, of the commits up to 315035e, did not finish within 120 minutes. The sine benches therefore no longer repeat the wake-up and the search, which the convert bench already runs at every corner: netlists/dogwood.spice now holds the channel (every block but the search) as a subcircuit of its own, and benches/sine.inc drives its trim pins with code 32, cal_short low and cal_done high three periods after release, each through a kit buffer. In the sine_low run at tt of 2026-12-22 about 23 % of the time points fell before 420 ns, the end of the search, and the record needed 188 periods; the bench now stops after 140. A 14-period run of the new deck at tt took 179.6 s of one core and gave its first ready at 67.7 ns, with codes that follow the sine. No whole sine run and no CI run has been made with it yet, so its saving is an estimate of about a quarter of each sine run.
+
+A side-by-side piece of the private deck on the first 192 ns at tt cost 437 s with the old DAC drivers and 451 s with the NOR-gated ones, with 9031 and 9475 time points and 26 to 27 % of them rejected, so the fifth that the new drivers cost on 24 periods arises later in that record; where, was not found.

@@ -9,7 +9,7 @@ Convert bench: wake-up, calibration and a DC staircase
 .param release={2.75*period}
 .param first={46.5*period}
 * run four periods past the staircase, because calibration takes about six periods more at the ss corners
-.param stop={69*period}
+.param stop={77*period}
 
 * Supplies, reference through 5 ohm and midpoint through 50 ohm
 vvdd vdd 0 {vdd}
@@ -28,8 +28,11 @@ vspeed speed_source 0 {vdd*speed}
 xspeed speed_pin speed_source vdd_bench 0 sg13g2_buf_1
 
 * Staircase levels at code centres, the first held through wake-up, then one a period
-* The last two levels, the centres of codes 40 and 216, put a residue of about 8 LSB
+* The tenth and eleventh levels, the centres of codes 40 and 216, put a residue of about 8 LSB
 * before the bit-5 decision on the side that an unsettled weight-32 step turns.
+* The last eight alternate the centre of code 32 with the centre of code 224 and levels
+* 0.05 and 0.1 LSB beside it, which at ss_cold and 125 MS/s put a late decision close to
+* the timeout's grant.
 vinp sinp 0 pwl(0 0.8984375
 + {first + 1n} 0.8984375 {first + 1.2n} 0.3015625
 + {first + period + 1n} 0.3015625 {first + period + 1.2n} 0.8234375
@@ -40,7 +43,15 @@ vinp sinp 0 pwl(0 0.8984375
 + {first + 6*period + 1n} 0.5265625 {first + 6*period + 1.2n} 0.7484375
 + {first + 7*period + 1n} 0.7484375 {first + 7*period + 1.2n} 0.3734375
 + {first + 8*period + 1n} 0.3734375 {first + 8*period + 1.2n} 0.3265625
-+ {first + 9*period + 1n} 0.3265625 {first + 9*period + 1.2n} 0.8765625)
++ {first + 9*period + 1n} 0.3265625 {first + 9*period + 1.2n} 0.8765625
++ {first + 10*period + 1n} 0.8765625 {first + 10*period + 1.2n} 0.3015625
++ {first + 11*period + 1n} 0.3015625 {first + 11*period + 1.2n} 0.9015625
++ {first + 12*period + 1n} 0.9015625 {first + 12*period + 1.2n} 0.3015625
++ {first + 13*period + 1n} 0.3015625 {first + 13*period + 1.2n} 0.90140625
++ {first + 14*period + 1n} 0.90140625 {first + 14*period + 1.2n} 0.3015625
++ {first + 15*period + 1n} 0.3015625 {first + 15*period + 1.2n} 0.90171875
++ {first + 16*period + 1n} 0.90171875 {first + 16*period + 1.2n} 0.3015625
++ {first + 17*period + 1n} 0.3015625 {first + 17*period + 1.2n} 0.90125)
 vinn sinn 0 pwl(0 0.3015625
 + {first + 1n} 0.3015625 {first + 1.2n} 0.8984375
 + {first + period + 1n} 0.8984375 {first + period + 1.2n} 0.3765625
@@ -51,7 +62,15 @@ vinn sinn 0 pwl(0 0.3015625
 + {first + 6*period + 1n} 0.6734375 {first + 6*period + 1.2n} 0.4515625
 + {first + 7*period + 1n} 0.4515625 {first + 7*period + 1.2n} 0.8265625
 + {first + 8*period + 1n} 0.8265625 {first + 8*period + 1.2n} 0.8734375
-+ {first + 9*period + 1n} 0.8734375 {first + 9*period + 1.2n} 0.3234375)
++ {first + 9*period + 1n} 0.8734375 {first + 9*period + 1.2n} 0.3234375
++ {first + 10*period + 1n} 0.3234375 {first + 10*period + 1.2n} 0.8984375
++ {first + 11*period + 1n} 0.8984375 {first + 11*period + 1.2n} 0.2984375
++ {first + 12*period + 1n} 0.2984375 {first + 12*period + 1.2n} 0.8984375
++ {first + 13*period + 1n} 0.8984375 {first + 13*period + 1.2n} 0.29859375
++ {first + 14*period + 1n} 0.29859375 {first + 14*period + 1.2n} 0.8984375
++ {first + 15*period + 1n} 0.8984375 {first + 15*period + 1.2n} 0.29828125
++ {first + 16*period + 1n} 0.29828125 {first + 16*period + 1.2n} 0.8984375
++ {first + 17*period + 1n} 0.8984375 {first + 17*period + 1.2n} 0.29875)
 rinp sinp vinp 50
 rinn sinn vinn 50
 
@@ -70,7 +89,10 @@ c0 code0 0 10f
 
 * shunt every node by 10 Gohm, because the operating point does not converge at ss_cold without it
 .option method=gear rshunt=1e10
+* save the grant and the bit lines too, because a bit line that rises after the grant shows a
+* decision that the grant should have forbidden
 .save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xchannel.xsequence.xp0) v(xdut.xchannel.xsequence.xn0) v(xdut.xchannel.xsequence.timeout)
++ v(xdut.xchannel.xsequence.xtiming.grant) v(xdut.xchannel.xsequence.ld) v(xdut.xchannel.bp0) v(xdut.xchannel.bn0) v(xdut.xchannel.bp1) v(xdut.xchannel.bn1) v(xdut.xchannel.bp2) v(xdut.xchannel.bn2) v(xdut.xchannel.bp3) v(xdut.xchannel.bn3) v(xdut.xchannel.bp4) v(xdut.xchannel.bn4) v(xdut.xchannel.bp5) v(xdut.xchannel.bn5) v(xdut.xchannel.bp6) v(xdut.xchannel.bn6) v(xdut.xchannel.bp7) v(xdut.xchannel.bn7)
 
 .tran 50p {stop}
 
@@ -88,7 +110,25 @@ run
 let xp0 = v(xdut.xchannel.xsequence.xp0)
 let xn0 = v(xdut.xchannel.xsequence.xn0)
 let timeout = v(xdut.xchannel.xsequence.timeout)
-wrdata convert.txt pd clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0 xp0 xn0 timeout
+let grant = v(xdut.xchannel.xsequence.xtiming.grant)
+let ld = v(xdut.xchannel.xsequence.ld)
+let bp0 = v(xdut.xchannel.bp0)
+let bn0 = v(xdut.xchannel.bn0)
+let bp1 = v(xdut.xchannel.bp1)
+let bn1 = v(xdut.xchannel.bn1)
+let bp2 = v(xdut.xchannel.bp2)
+let bn2 = v(xdut.xchannel.bn2)
+let bp3 = v(xdut.xchannel.bp3)
+let bn3 = v(xdut.xchannel.bn3)
+let bp4 = v(xdut.xchannel.bp4)
+let bn4 = v(xdut.xchannel.bn4)
+let bp5 = v(xdut.xchannel.bp5)
+let bn5 = v(xdut.xchannel.bn5)
+let bp6 = v(xdut.xchannel.bp6)
+let bn6 = v(xdut.xchannel.bn6)
+let bp7 = v(xdut.xchannel.bp7)
+let bn7 = v(xdut.xchannel.bn7)
+wrdata convert.txt pd clk ready cal_done sinp sinn code7 code6 code5 code4 code3 code2 code1 code0 xp0 xn0 timeout grant ld bp0 bn0 bp1 bn1 bp2 bn2 bp3 bn3 bp4 bn4 bp5 bn5 bp6 bn6 bp7 bn7
 .endc
 
 .end

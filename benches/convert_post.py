@@ -23,6 +23,9 @@ def figures(table, vdd, levels):
         "code_error_lsb": float(np.max(np.abs(errors))),
         "wake_ns": float((edges[0] - release[0]) * 1e9),
         "ready_margin_ps": float(np.min(records.ready_margins(table, vdd, edges)) * 1e12),
+        "ready_lead_ps": float(np.min(records.ready_leads(table, vdd, levels)) * 1e12),
+        "late_captures": float(records.late_captures(table, vdd, levels)),
+        "moving_at_load": float(records.moving_at_load(table, vdd, levels)),
     }
     eighth, forced = records.decision_timing(table, vdd, edges)
     found.update(records.timing_figures(eighth, forced))
@@ -40,7 +43,8 @@ def main():
         for code, level in zip(codes, inputs):
             print(f"level {level:+.5f} V: code {code}, ideal {records.ideal_codes(level):.2f}", file=sys.stderr)
 
-    columns = ["time", "pd", "clk", "ready", "sinp", "sinn", "xp0", "xn0", "timeout"]
+    columns = ["time", "pd", "clk", "ready", "sinp", "sinn", "xp0", "xn0", "timeout"] + [f"code{bit}" for bit in range(8)]
+    columns += ["grant", "ld"] + [f"b{side}{bit}" for bit in range(8) for side in "pn"]
     return records.run_post(arguments.table, columns, lambda table, vdd: figures(table, vdd, arguments.levels), report)
 
 

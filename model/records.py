@@ -110,6 +110,111 @@ def ready_margins(table, vdd, ready_times, bits=8, band=0.1, hold=1e-9):
     return np.array(margins)
 
 
+def ready_leads(table, vdd, count, bits=8, rail=0.1):
+    """Time from each conversion's full ready to its next sampling edge, for count conversions.
+
+    The conversions are the periods between rising clk edges, from the one holding the first
+    rise of ready through vdd / 2. A full ready rises through vdd / 2 with every code output
+    within rail * vdd of a rail, and goes on to (1 - rail) * vdd before it falls back. A
+    conversion's lead is its next sampling edge less the time its first full ready after its
+    own sampling edge reaches (1 - rail) * vdd; it is negative where that ready comes after the
+    edge, and where none comes it is the edge less the end of the record.
+    """
+    time, ready = table["time"], table["ready"]
+    rises = rising_edges(time, ready, vdd / 2)
+    falls = falling_edges(time, ready, vdd / 2)
+    tops = rising_edges(time, ready, (1 - rail) * vdd)
+    full = []
+    for when in rises:
+        levels = [value_at(time, table[f"code{bit}"], when) for bit in range(bits)]
+        at_rail = all(level < rail * vdd or level > (1 - rail) * vdd for level in levels)
+        later_falls = falls[falls > when]
+        until = later_falls[0] if later_falls.size else np.inf
+        reached = tops[(tops >= when) & (tops < until)]
+        if at_rail and reached.size:
+            full.append(reached[0])
+    full = np.array(full)
+    edges = staircase_periods(table, vdd, count)
+    leads = []
+    for edge, next_edge in zip(edges[:-1], edges[1:]):
+        after = full[full > edge]
+        leads.append(next_edge - (after[0] if after.size else time[-1]))
+    return np.array(leads)
+
+
+def staircase_periods(table, vdd, count):
+    """The count + 1 rising clk edges that bound count periods, from the one holding the first ready."""
+    time = table["time"]
+    clock_edges = rising_edges(time, table["clk"], vdd / 2)
+    rises = rising_edges(time, table["ready"], vdd / 2)
+    if rises.size == 0:
+        raise RecordError("ready never rises")
+    first = clock_edges[clock_edges < rises[0]]
+    if first.size == 0:
+        raise RecordError(f"no clock edge precedes the first ready at {rises[0] * 1e9:.2f} ns")
+    start = first.size - 1
+    if start + count >= clock_edges.size:
+        raise RecordError(f"the record holds fewer than {count} whole periods after the first ready")
+    return clock_edges[start:start + count + 1]
+
+
+def late_captures(table, vdd, count, bits=8, grant="grant", threshold=0.2):
+    """Number of the count conversions in which a bit line rises after the timeout's grant.
+
+    Between the grant and the next sampling edge every bit line is either held at its stored
+    level or falls as the bit cells reset, so a bit line of column bpN or bnN that rises through
+    threshold * vdd there was moved by a decision that the grant should have forbidden.
+    """
+    names = [f"b{side}{bit}" for bit in range(bits) for side in "pn"] + [grant]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise RecordError(f"the record lacks the columns {', '.join(missing)}")
+    time = table["time"]
+    edges = staircase_periods(table, vdd, count)
+    grants = rising_edges(time, table[grant], vdd / 2)
+    rising = np.concatenate([rising_edges(time, table[name], threshold * vdd) for name in names[:-1]])
+    late = 0
+    for edge, next_edge in zip(edges[:-1], edges[1:]):
+        granted = grants[(grants > edge) & (grants < next_edge)]
+        if granted.size and np.any((rising > granted[0]) & (rising < next_edge)):
+            late += 1
+    return late
+
+
+def moving_at_load(table, vdd, count, bits=8, load="ld", band=0.1):
+    """Number of the count conversions in which a bit line is not still while the register loads.
+
+    The load window runs from the rise of column load through vdd / 2 to its fall. A bit line of
+    column bpN or bnN is not still if it moves by more than band * vdd inside the window, or if
+    it stands more than band * vdd from both rails as the window closes. Each conversion must
+    hold one load window.
+    """
+    names = [f"b{side}{bit}" for bit in range(bits) for side in "pn"] + [load]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise RecordError(f"the record lacks the columns {', '.join(missing)}")
+    time = table["time"]
+    edges = staircase_periods(table, vdd, count)
+    opens = rising_edges(time, table[load], vdd / 2)
+    closes = falling_edges(time, table[load], vdd / 2)
+    moving = 0
+    for edge, next_edge in zip(edges[:-1], edges[1:]):
+        opened = opens[(opens > edge) & (opens < next_edge)]
+        if opened.size == 0:
+            raise RecordError(f"the conversion from {edge * 1e9:.2f} ns has no register load")
+        closed = closes[(closes > opened[0]) & (closes < next_edge)]
+        if closed.size == 0:
+            raise RecordError(f"the register load from {opened[0] * 1e9:.2f} ns does not close before the next edge")
+        window = (time >= opened[0]) & (time <= closed[0])
+        for name in names[:-1]:
+            inside = np.concatenate([table[name][window], value_at(time, table[name], [opened[0], closed[0]])])
+            final = value_at(time, table[name], closed[0])
+            if np.ptp(inside) > band * vdd or band * vdd < final < (1 - band) * vdd:
+                moving += 1
+                break
+    return moving
+
+
 def decision_timing(table, vdd, ready_times, done_p="xp0", done_n="xn0", timeout="timeout"):
     """Eighth-decision time after the sampling edge and whether the timeout fired, per conversion.
 

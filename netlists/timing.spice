@@ -25,9 +25,10 @@ Xtimer clk speed pd expire vdd vss timer
 
 * arbitrate between the timeout and a decision in flight
 * A decision that the loop has seen holds the grant off until its capture is stored and the
-* comparator has reset. A grant turns the capture footer off at once, so a decision that comes
-* after it starts no capture. The filter passes the grant only once the two gates have parted
-* by a threshold, so a metastable pair never reaches the state gate.
+* comparator has reset. A grant holds the comparator outputs low and turns the capture footer
+* off (in the loop, through stop), so a decision that comes after it starts no capture. The
+* filter passes the grant only once the two gates have parted by a threshold, so a metastable
+* pair never reaches the state gate.
 Xvalid valid idle vdd vss sg13g2_inv_1
 Xlock_t lock_t expire lock_v vdd vss sg13g2_nand2_2 $ expire is already low while clk is high
 Xlock_v lock_v valid lock_t vdd vss sg13g2_nand2_2 $ also sources the grant through the filter
@@ -106,7 +107,7 @@ Xsample sample sample_b vdd vss sg13g2_inv_1
 Xbegin_1 begin_1 late_b vdd vss sg13g2_dlygate4sd2_1 $ covers the completion detector's own delay and a late decision's charge sharing
 Xbegin begin begin_1 vdd vss sg13g2_inv_1
 Xwait_b wait_b begin complete clk_low vdd vss sg13g2_nand3_1
-Xwait_p waited wait_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak against the gate load, sets about 150 ps between completion and ready
+Xwait_p waited wait_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ weak against the gate load, sets the time from completion to ready; 0.3 um left ready 54 ps before the next edge at ss_hot
 Xwait_n waited wait_b vss vss sg13_lv_nmos w=1u l=0.13u $ strong, clears at once
 Xwait_c vss waited vss vss sg13_lv_nmos w=0.5u l=0.5u $ gate load of the slow node
 Xstrobe_b strobe_b waited clk_low vdd vss sg13g2_nand2_2 $ clk_low again, so ready falls three gates after the clock edge

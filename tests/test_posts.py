@@ -54,8 +54,13 @@ def synthetic_table(levels, codes, wake_periods=3, release=10e-9, code_changes_o
             timeout[(time >= start + 5.2e-9) & (time < fall)] = VDD
         else:
             (xp0 if side == "p" else xn0)[(time >= start + eighth[index]) & (time < fall)] = 0.0
+    # The timer grants 5.6 ns after every sampling edge; the bit lines stay low, as if reset
+    # and the register loads from 6.3 to 6.6 ns
+    grant = np.where((phase >= 5.6e-9) & (time >= first_edge), VDD, 0.0)
+    ld = np.where((phase >= 6.3e-9) & (phase < 6.6e-9) & (time >= first_edge), VDD, 0.0)
     table = {"time": time, "clk": clk, "pd": pd, "ready": ready, "sinp": sinp, "sinn": sinn,
-             "xp0": xp0, "xn0": xn0, "timeout": timeout}
+             "xp0": xp0, "xn0": xn0, "timeout": timeout, "grant": grant, "ld": ld}
+    table.update({f"b{side}{bit}": np.zeros(count) for bit in range(8) for side in "pn"})
     table.update({f"code{bit}": bits[bit] for bit in range(8)})
     return table
 
@@ -203,3 +208,128 @@ def test_timing_fails_when_a_conversion_neither_ends_nor_times_out():
     table["xp0"][:] = VDD
     with pytest.raises(RecordError):
         convert_post.figures(table, VDD, len(LEVELS))
+
+
+def reshape_ready(table, index, rise, fall, peak=VDD, wake_periods=3, release=10e-9):
+    """Give conversion index a ready from rise to fall seconds after its sampling edge, at peak volts."""
+    start = np.ceil(release / PERIOD) * PERIOD + (wake_periods + index) * PERIOD
+    time = table["time"]
+    table["ready"][(time >= start + 5.5e-9) & (time < start + PERIOD)] = 0.0
+    table["ready"][(time >= start + rise) & (time < start + fall)] = peak
+    return table
+
+
+def test_ready_lead_known_answer():
+    found, _, _ = convert_post.figures(synthetic_table(LEVELS, ideal(LEVELS)), VDD, len(LEVELS))
+    assert abs(found["ready_lead_ps"] - 2500) <= 2e12 * STEP
+
+
+@pytest.mark.parametrize("order", [(5.5e-9, 7.0e-9), (7.0e-9, 5.5e-9)])
+def test_ready_lead_takes_the_least_in_either_order(order):
+    table = synthetic_table(LEVELS, ideal(LEVELS))
+    reshape_ready(table, 2, order[0], PERIOD)
+    reshape_ready(table, 5, order[1], PERIOD)
+    leads = records.ready_leads(table, VDD, len(LEVELS))
+    assert abs(np.min(leads) * 1e12 - 1000) <= 2e12 * STEP
+
+
+def test_ready_lead_negative_for_a_runt():
+    # The conversion's only ready peaks at 0.7 vdd, so it has none at the rail
+    table = reshape_ready(synthetic_table(LEVELS, ideal(LEVELS)), 4, 5.5e-9, PERIOD, peak=0.7 * VDD)
+    assert records.ready_leads(table, VDD, len(LEVELS))[4] < 0
+
+
+def test_ready_lead_negative_for_a_ready_after_the_next_edge():
+    # The ready of conversion 4 comes 0.1 ns after the next sampling edge and lasts 125 ps
+    table = reshape_ready(synthetic_table(LEVELS, ideal(LEVELS)), 4, PERIOD + 0.1e-9, PERIOD + 0.225e-9)
+    leads = records.ready_leads(table, VDD, len(LEVELS))
+    assert leads[4] < 0
+    assert np.all(np.delete(leads, 4) > 2e-9)
+
+
+def test_ready_lead_negative_when_a_code_output_is_between_the_rails():
+    table = synthetic_table(LEVELS, ideal(LEVELS))
+    start = np.ceil(10e-9 / PERIOD) * PERIOD + (3 + 6) * PERIOD
+    middle = (table["time"] >= start + 5e-9) & (table["time"] < start + PERIOD)
+    table["code2"][middle] = 0.5 * VDD
+    assert records.ready_leads(table, VDD, len(LEVELS))[6] < 0
+
+
+def test_ready_lead_needs_the_code_columns(tmp_path):
+    write_table(tmp_path / "convert.txt", synthetic_table(LEVELS, ideal(LEVELS)), drop="code2")
+    done = subprocess.run([sys.executable, "-m", "benches.convert_post"], env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": ""},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error:" in done.stdout
+
+
+def move_bit_line(table, name, index, start, stop, level, wake_periods=3, release=10e-9):
+    """Raise bit line name to level from start to stop seconds after the sampling edge of conversion index."""
+    edge = np.ceil(release / PERIOD) * PERIOD + (wake_periods + index) * PERIOD
+    time = table["time"]
+    table[name][(time >= edge + start) & (time < edge + stop)] = level
+    return table
+
+
+def test_late_captures_none_in_a_clean_record():
+    found, _, _ = convert_post.figures(synthetic_table(LEVELS, ideal(LEVELS)), VDD, len(LEVELS))
+    assert found["late_captures"] == 0
+
+
+def test_late_captures_counts_rises_after_the_grant_only():
+    table = synthetic_table(LEVELS, ideal(LEVELS))
+    # a capture before the grant, as every decision of a conversion makes
+    move_bit_line(table, "bp5", 1, 3.0e-9, 7.0e-9, VDD)
+    # a bit line that falls after the grant, as the reset makes
+    move_bit_line(table, "bn6", 2, 1.0e-9, 6.5e-9, VDD)
+    assert records.late_captures(table, VDD, len(LEVELS)) == 0
+    # two decisions after the grant, one a partial capture to 0.3 vdd
+    move_bit_line(table, "bp3", 4, 6.3e-9, 7.0e-9, VDD)
+    move_bit_line(table, "bn0", 7, 6.0e-9, 6.4e-9, 0.3 * VDD)
+    assert records.late_captures(table, VDD, len(LEVELS)) == 2
+
+
+def test_late_captures_ignores_a_small_disturbance():
+    table = move_bit_line(synthetic_table(LEVELS, ideal(LEVELS)), "bp2", 4, 6.3e-9, 7.0e-9, 0.15 * VDD)
+    assert records.late_captures(table, VDD, len(LEVELS)) == 0
+
+
+@pytest.mark.parametrize("column", ["grant", "bn4"])
+def test_late_captures_needs_its_columns(column):
+    table = synthetic_table(LEVELS, ideal(LEVELS))
+    del table[column]
+    with pytest.raises(RecordError):
+        records.late_captures(table, VDD, len(LEVELS))
+
+
+def test_moving_at_load_none_in_a_clean_record():
+    found, _, _ = convert_post.figures(synthetic_table(LEVELS, ideal(LEVELS)), VDD, len(LEVELS))
+    assert found["moving_at_load"] == 0
+
+
+def test_moving_at_load_counts_only_what_moves_inside_the_window():
+    table = synthetic_table(LEVELS, ideal(LEVELS))
+    # settled before the window opens, and moving only after it has closed
+    move_bit_line(table, "bp3", 1, 6.0e-9, 7.5e-9, VDD)
+    move_bit_line(table, "bn2", 2, 6.7e-9, 7.5e-9, VDD)
+    assert records.moving_at_load(table, VDD, len(LEVELS)) == 0
+    # rising inside the window, and standing between the rails when it closes
+    move_bit_line(table, "bn3", 4, 6.45e-9, 7.5e-9, VDD)
+    move_bit_line(table, "bp1", 6, 6.0e-9, 7.5e-9, 0.5 * VDD)
+    assert records.moving_at_load(table, VDD, len(LEVELS)) == 2
+
+
+def test_moving_at_load_ignores_a_small_bump():
+    table = move_bit_line(synthetic_table(LEVELS, ideal(LEVELS)), "bp6", 3, 6.4e-9, 6.5e-9, 0.08 * VDD)
+    assert records.moving_at_load(table, VDD, len(LEVELS)) == 0
+
+
+def test_moving_at_load_fails_without_a_load_window():
+    table = synthetic_table(LEVELS, ideal(LEVELS))
+    edge = np.ceil(10e-9 / PERIOD) * PERIOD + (3 + 5) * PERIOD
+    table["ld"][(table["time"] > edge) & (table["time"] < edge + PERIOD)] = 0.0
+    with pytest.raises(RecordError):
+        records.moving_at_load(table, VDD, len(LEVELS))
+    del table["ld"]
+    with pytest.raises(RecordError):
+        records.moving_at_load(table, VDD, len(LEVELS))

@@ -23,7 +23,7 @@ dogwood-lane is one channel of a 32-way time-interleaved receiver ADC on IHP SG1
 | speed | input | 1 for 125 MS/s, 0 for 62.5 MS/s |
 | pd | input | power-down, active high, every node is driven while it is high |
 | code7 to code0 | output | offset binary, 0 for -0.8 V differential, stable from the rise of ready until the next conversion completes |
-| ready | output | rises after the register has loaded, falls at the next rising clk edge, only in conversions whose sampling edge saw cal_done high |
+| ready | output | rises after the register has loaded and every code output is at a rail, stands at its rail at least 100 ps before the next rising clk edge (row ready_in_period) and falls at that edge, only in conversions whose sampling edge saw cal_done high |
 | cal_done | output | low in power-down and during the offset search |
 
 ## Blocks
@@ -37,7 +37,7 @@ Each block is one hand-written subcircuit in netlists/, with the reason for each
 | cdac | one side: binary cap_cmim array (weights 64 to 1 of a 15.9 fF unit, no dummy, common-centroid order), bottom-plate switches to vref, vmid and vss with their drivers (on weights 64 to 16 one vmid switch gated by a NOR of the two bit lines), vref and vmid decoupling |
 | comparator | StrongARM latch with an NMOS input pair, the 6-bit differential trim of switched MOS capacitors on both integration nodes, output inverters, drawn in Magic by layout/comparator.tcl |
 | bitcell, arm | static bit cell with a capture stack on a shared footer (8 placed), and the stage that arms the next cell from the bit lines of the cell above (7 placed) |
-| loop | comparator clock loop: valid detection, firing gate and clock driver, three gates each way, and the capture footer that a granted timeout turns off |
+| loop | comparator clock loop: valid detection, firing gate and clock driver, three gates each way, the capture footer that a granted timeout turns off, and the clamps that hold the comparator outputs low from the grant to the next sampling edge |
 | timer | two MIM capacitors used in turn, each charged by a current for a whole period and discharged by 1.56 times that current from the next rising edge, so the timeout is a fixed fraction of the period, with a bias from a kit resistor that is off in power-down |
 | timing | clock gating in power-down, conversion and permission latches, the arbiter between the timeout and the loop's decision, end of conversion, calibration hold of the short, register load window, track control, strobe once every code output is at a rail |
 | register | code register that forms forced codes, completion detection on every code output, cal_done sampled per conversion, ready |
@@ -58,11 +58,13 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | power (125 MS/s) | at most 1.5 mW | 1.392 | | | | met | extracted comparator, `signoff sim` of 2026-12-22 |
 | forced_fraction, sine_low | reported | 1.00 | | | not finished at the time of writing | | extracted comparator, `signoff sim` of 2026-12-22 |
 | convert_tt (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | | | | met | extracted comparator, `signoff sim` of 2026-12-22 |
-| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / 16 | 1 / 20 | 1 / 1 | open | extracted comparator, `signoff sim` of 2026-12-22 |
+| convert (62.5 / 125 MS/s) | at most 2 LSB | 1 / 2 | 1 / 16 | 1 / 16 | 1 / 1.1 | open | extracted comparator, `signoff sim` of 2026-12-22, 19-level staircase |
 | convert_mismatch, project row (3 seeds, tt, 125 MS/s) | at most 2 LSB | 2, 2, 2 | | | | met | extracted comparator, `signoff sim` of 2026-12-22 |
 | wake (62.5 / 125 MS/s) | at most 1000 ns | 709 / 357 | 712 / 397 | 712 / 421 | 709 / 356 | met | extracted comparator, `signoff sim` of 2026-12-22 |
-| ready_margin, project row (62.5 / 125 MS/s) | at least 100 ps | 451 / 443 | 703 / 696 | 740 / 735 | 308 / 325 | met | extracted comparator, `signoff sim` of 2026-12-22 |
-| ready_sweep, project row | at least 100 ps | 364 | 375 | 533 | 166 | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| ready_margin, project row (62.5 / 125 MS/s) | at least 100 ps | 447 / 441 | 706 / 617 | 741 / 608 | 308 / 324 | met | extracted comparator, `signoff sim` of 2026-12-22; ss at 125 MS/s and the 62.5 MS/s figures before the shorter ready wait |
+| ready_in_period, project row (62.5 / 125 MS/s) | at least 100 ps | 6765 / 1136 | 3842 / 548 | 3886 / 157 | 7096 / 1952 | met | extracted comparator, `signoff sim` of 2026-12-22; tt, ff_hot and the 62.5 MS/s figures before the shorter ready wait |
+| still_at_load, project row (62.5 / 125 MS/s) | no conversion | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met | extracted comparator, `signoff sim` of 2026-12-22 |
+| ready_sweep, project row | at least 100 ps | 441 | 570 | 828 | 278 | met | extracted comparator, `signoff sim` of 2026-12-22; ff_hot with the shorter ready wait, the others before it |
 | timeout, later capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.60 | 5.78 | 5.836 | 5.78 | met | extracted comparator, `signoff sim` of 2026-12-22 |
 | timeout, earlier capacitor (125 MS/s) | 5.5 to 5.85 ns | 5.55 | 5.69 | 5.71 | 5.75 | met | extracted comparator, `signoff sim` of 2026-12-22 |
 | timeout, 3 mismatch samples at tt (later / earlier) | 5.5 to 5.85 ns | 5.75, 5.62, 5.54 / 5.71, 5.54, 5.51 | | | | met | extracted comparator, `signoff sim` of 2026-12-22 |
@@ -75,7 +77,7 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS | drawn and extracted comparator, CI run of 4b4e131 |
 | model_agreement, interleave_spurs, search rows | | | | | | not built | model not built |
 
-The convert staircase ends on the centres of codes 40 and 216, which put a residue of about 8 LSB before the bit-5 decision on the side that an unsettled weight-32 step turns. Before the DAC drivers were reworked, that race read code 40 as 31 at tt. The vmid switches of weights 64 to 16 now open from a NOR of their bit lines, so the large steps settle two to three times faster at every corner, and both codes read within 1 LSB at tt and ff_hot. At tt every conversion is still forced at bit 0, and the staircase reads at most 2 LSB high, at +0.597 V (where the range of 0.99 and the forced LSB add up to about that) and at -0.453 V (not traced). The comparison after the MSB step still fires about 100 ps before that step has settled to 1/4 LSB, which stands in signoff/pending as dac_race (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The arbiter and the completion detector keep every accepted record free of a code output that is still between the rails 50 ps after ready. In the CI run of commit d539da6 a decision that came 49 ps after the grant left a register bit between the rails for 0.8 ns at tt, and ready rose before it settled (ready_sweep). The clocked keeper takes such a bit to a rail within about 0.3 ns, and the sweep keeps at least 166 ps of margin at every corner (`signoff sim` of 2026-12-22).
+The convert staircase holds the centres of codes 40 and 216 as its tenth and eleventh levels, which put a residue of about 8 LSB before the bit-5 decision on the side that an unsettled weight-32 step turns. Before the DAC drivers were reworked, that race read code 40 as 31 at tt. The vmid switches of weights 64 to 16 now open from a NOR of their bit lines, so the large steps settle two to three times faster at every corner, and both codes read within 1 LSB at tt and ff_hot. At tt every conversion is still forced at bit 0, and the staircase reads at most 2 LSB high, at +0.597 V (where the range of 0.99 and the forced LSB add up to about that) and at -0.453 V (not traced). The comparison after the MSB step still fires about 100 ps before that step has settled to 1/4 LSB, which stands in signoff/pending as dac_race (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The loop holds both comparator outputs low from the timeout's grant to the next sampling edge, so a decision that comes after the grant reaches no capture stack. The convert staircase's last eight levels alternate the centres of codes 32 and 224, which at the ss corners put the bit-3 decision next to the grant. With the netlists before the clamps, bit 3's bit line rose while the register loaded in 5 of its conversions at ss_cold and 125 MS/s (still_at_load); with them, none does. late_captures, printed without a row, still counts the conversions whose decision came in the 0.2 ns between the grant and the clamps; each of those captures finished before the register's load window opened. The completion detector waits longer after a falling code output than after a rising one, and at ss_hot ready stood at its rail only 54 ps before the next sampling edge after the centre of code 32; a stronger pull-up on the ready wait brings that to 157 ps (doc/notes/timing-decision-after-grant.md).
 
 ![Spectrum of the sine_low record at ff_hot](doc/plots/spectrum_ff_hot.png)
 

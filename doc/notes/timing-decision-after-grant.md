@@ -1,0 +1,43 @@
+# Decision after the grant moved a bit line while the register loaded
+
+## What failed
+
+At ss_cold and 125 MS/s the reworked DAC drivers let six decisions fit before the timeout, so the timeout's grant often comes while a slow comparison is still in flight. A decision that came up to 0.7 ns after the grant still captured, and its bit line rose inside the register's load window. The register then closed on a bit line between the rails, its clocked keeper needed up to 0.8 ns to take the code bit to a rail, and in a run outside the project ready came as a runt pulse after the next sampling edge. The eleven convert levels put no decision there, and end_sweep releases an ideal decision, so no row saw it.
+
+The convert staircase now has 19 levels. The last eight alternate the centre of code 32 with the centre of code 224 and levels 0.05 and 0.1 LSB beside it. The convert bench also saves the grant, the load window (ld) and the sixteen bit lines, and prints:
+
+- ready_lead_ps: the least time from a conversion's ready standing at its rail, with every code output at a rail, to the next sampling edge (row ready_in_period, at least 100 ps);
+- moving_at_load: the conversions in which a bit line moves by more than a tenth of the supply while the register loads, or stands between the rails when it closes (row still_at_load, none allowed);
+- late_captures: the conversions in which a bit line rises after the grant (printed, no row).
+
+With the netlists of commit 1d35183 the new staircase at ss_cold and 125 MS/s (`signoff sim signoff/dogwood.toml convert --corner ss_cold --at speed=1`, 2026-12-22) gave moving_at_load 5 and late_captures 11. In the five, bit 3's bit line rose 0.33 to 0.42 ns after the grant and moved from about 0.45 V to 0.95 V inside the window. ready_lead_ps was 474 ps there, so no runt came out in this run. A private deck (the channel trimmed to code 32, no search, the centre of code 32 alternating with 26 levels 0.02 to 0.05 LSB apart within 0.3 LSB of the centre of code 224, run by hand at ss_cold) showed bit 3 capturing 0.42 to 0.70 ns after the grant in 7 of the 26 levels, and at one level the register loaded that late decision and read 220 where the others read 216.
+
+## Cause
+
+A grant raises stop, which turns the loop's footer off and lifts eval to vdd. An armed cell's foot reaches eval only through the arm's NMOS, so it stops a threshold below vdd, about 0.6 V at ss_cold. The comparator is reset only several gates after the grant, through timeout, go and the firing gate. A decision that regenerates in that time turns the capture device on, and the capture node falls towards the foot's level. That is near the trip point of the cell's output inverter, so the bit line rises part way and the cell's weak keeper finishes the capture slowly, often inside the load window.
+
+## Fix
+
+Two 2 um NMOS in netlists/loop.spice hold both comparator outputs low while stop is high, from two gates after the grant until the next sampling edge. The arbiter grants only while both outputs are below the valid detector's low switching point, so no capture has begun, and from then on a late decision reaches no capture stack. The pending bit is forced as the timeout intends. At the same settings as above, moving_at_load is 0 and ready_margin_ps 706 ps (319 before). late_captures is still 5: in those conversions a decision came in the 0.2 ns between the grant and the clamps, and its capture finished 0.2 ns before the window opened, with the bit line at its rail through the window. The same private deck gave no capture after the grant at any of its 26 levels.
+
+## Attempts
+
+1. Clamps gated by the grant itself were written first and not run through, because the grant times the timeout rows, whose later capacitor sits 14 ps inside its 5.85 ns limit at ss_hot.
+2. Clamps gated by a kit inverter from grant_b: sequencer_timing at ss_hot printed tracking 1.819 ns against 1.83 ns before, because the inverter loads the end path.
+3. Clamps gated by stop (kept): at ss_hot timeout 5.836 ns, timeout_early 5.705 ns and tracking 1.828 ns, as before.
+
+## ready close to the next edge at ss_hot
+
+With the clamps, the new staircase at ss_hot and 125 MS/s printed ready_lead_ps 54 ps, and 47 ps with the netlists before them, so this predates the clamps. In the conversions of the centre of code 32 that follow a level near code 224, four code outputs fall. A falling output leaves the completion detector's window through its weak 0.15 um PMOS, so complete came back 0.45 ns after the outputs had settled, and the ready wait (a 0.3 um PMOS charging the slow node) took another 0.32 ns. ready stood at its rail 54 ps before the next sampling edge.
+
+1. The detector's low side at twice its width (0.3 um PMOS, 2 um NMOS) was tried and reverted: ready_lead_ps became 50 ps at ss_hot and 78 ps at ss_cold (from 440 ps), for a reason that was not traced.
+2. The wait's PMOS at 0.5 um (kept): ready_lead_ps 157 ps at ss_hot and 548 ps at ss_cold, ready_margin_ps 608 and 617 ps there, and end_sweep at ff_hot 278 ps.
+
+## Other runs of the kept fix (`signoff sim`, 2026-12-22)
+
+| Bench | Corner | Figures |
+|---|---|---|
+| convert, 125 MS/s | tt | code error 2 LSB, ready_lead 1136 ps, ready_margin 441 ps; mismatch samples 2, 2 and 2 LSB (before the 0.5 um wait) |
+| convert, 62.5 MS/s | tt | code error 1 LSB, ready_margin 447 ps (before the 0.5 um wait) |
+| end_sweep | tt | ready_margin 441 ps (364 before) |
+| end_sweep | ff_hot | ready_margin 313 ps (166 before), 278 ps with the 0.5 um wait |

@@ -18,10 +18,10 @@ dogwood-lane is one channel of a 32-way time-interleaved receiver ADC on IHP SG1
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vinp, vinn | input | 1.6 V peak-to-peak differential full scale at a 0.6 V common mode, each side 0.2 to 1.0 V, from 50 ohm |
-| vref, vmid | input | 0.8 V reference and its 0.4 V midpoint, decoupled inside the IP |
+| vref, vmid | input | 0.8 V reference from 5 ohm and its 0.4 V midpoint from 50 ohm, decoupled inside the IP; every figure below was measured with these source impedances, and a reference with a higher one droops more during the DAC steps |
 | clk | input | 125 or 62.5 MHz, 50 % duty, the rising edge is the sampling instant |
 | speed | input | 1 for 125 MS/s, 0 for 62.5 MS/s |
-| pd | input | power-down, active high, every node is driven while it is high |
+| pd | input | power-down, active high, every node is driven while it is high; the only reset of the offset search, so hold it high while vdd ramps and release it once vdd is within its range; the search starts at the release |
 | code7 to code0 | output | offset binary, 0 for -0.8 V differential, stable from the rise of ready until the next conversion completes |
 | ready | output | rises after the register has loaded and every code output is at a rail, stands at its rail at least 100 ps before the next rising clk edge (row ready_in_period) and falls at that edge, only in conversions whose sampling edge saw cal_done high |
 | cal_done | output | low in power-down and during the offset search |
@@ -43,6 +43,8 @@ Each block is one hand-written subcircuit in netlists/, with the reason for each
 | register | code register that forms forced codes, completion detection on every code output, cal_done sampled per conversion, ready |
 
 ## Calibration
+
+pd is the only reset of the offset search. Hold it high while vdd ramps and release it only once the supply is within 1.08 to 1.32 V. If the supply ramps with pd low, the search's flip-flops power up in any state, and cal_done can rise with a trim code that no search found, so the channel would flag codes with its offset untrimmed. The search starts when pd falls.
 
 At wake-up the first conversion samples the input, so both top plates carry its common mode. From the end of that conversion until the search raises cal_done, the sampling switches stay open and the short stays closed, and each conversion stops once the comparator has decided its MSB. The plates therefore settle over whole periods, every vote sees equal plates, and the DAC's MSB step has most of a period to settle through the short before the next vote. When cal_short falls, the short opens first and tracking starts. ready rises only in conversions whose sampling edge saw cal_done high, and first in the second such conversion, because a slow last vote can leave the first one little tracking time.
 
@@ -75,9 +77,11 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | standby | at most 10 uA | | | | 9.36 | met | extracted comparator, `signoff sim` of 2026-12-22 |
 | stress, project row | at most 1.65 V | | | | 1.557 | met | schematic bootstrap, `signoff sim` of 2026-12-22 |
 | comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS | drawn and extracted comparator, CI run of 4b4e131 |
-| model_agreement, interleave_spurs, search rows | | | | | | not built | model not built |
+| model_agreement, interleave_spurs | | | | | | not built | model not built |
+| search_bench, search_reset, search_routed, search_hold_slow, search_hold_fast | | | | | | not built | the search logic has no bench, reset test or flow yet |
+| search_setup_slow, search_setup_fast | | | | | | expected to fail | the RTL passes the vote (code7) through its adder and the trim-bit multiplexer before any flip-flop, a path expected to be longer than the time by which code7 settles before strobe, until the vote is registered first or strobe comes later; no flow has run |
 
-The convert staircase holds the centres of codes 40 and 216 as its tenth and eleventh levels, which put a residue of about 8 LSB before the bit-5 decision on the side that an unsettled weight-32 step turns. Before the DAC drivers were reworked, that race read code 40 as 31 at tt. The vmid switches of weights 64 to 16 now open from a NOR of their bit lines, so the large steps settle two to three times faster at every corner, and both codes read within 1 LSB at tt and ff_hot. At tt every conversion is still forced at bit 0, and the staircase reads at most 2 LSB high, at +0.597 V (where the range of 0.99 and the forced LSB add up to about that) and at -0.453 V (not traced). The comparison after the MSB step still fires about 100 ps before that step has settled to 1/4 LSB, which stands in signoff/pending as dac_race (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The loop holds both comparator outputs low from the timeout's grant to the next sampling edge, so a decision that comes after the grant reaches no capture stack. The convert staircase's last eight levels alternate the centres of codes 32 and 224, which at the ss corners put the bit-3 decision next to the grant. With the netlists before the clamps, bit 3's bit line rose while the register loaded in 5 of its conversions at ss_cold and 125 MS/s (still_at_load); with them, none does. late_captures, printed without a row, still counts the conversions whose decision came in the 0.2 ns between the grant and the clamps; each of those captures finished before the register's load window opened. The completion detector waits longer after a falling code output than after a rising one, and at ss_hot ready stood at its rail only 54 ps before the next sampling edge after the centre of code 32; a stronger pull-up on the ready wait brings that to 157 ps (doc/notes/timing-decision-after-grant.md).
+The convert staircase holds the centres of codes 40 and 216 as its tenth and eleventh levels, which put a residue of about 8 LSB before the bit-5 decision on the side that an unsettled weight-32 step turns. The vmid switches of weights 64 to 16 open from a NOR of their bit lines, which settles the large steps in 200 to 300 ps at tt, and both codes read within 1 LSB at tt and ff_hot. At tt every conversion is still forced at bit 0, and the staircase reads at most 2 LSB high, at +0.597 V (where the range of 0.99 and the forced LSB add up to about that) and at -0.453 V (not traced). The comparison after the MSB step still fires about 100 ps before that step has settled to 1/4 LSB, which stands in signoff/pending as dac_race (doc/notes/cdac-race.md). The timer now holds the timeout inside its window at the four corners and in the three mismatch samples, with about 13 ps to spare in the worst case. The loop holds both comparator outputs low from the timeout's grant to the next sampling edge, so a decision that comes after the grant reaches no capture stack. The convert staircase's last eight levels alternate the centres of codes 32 and 224, which at the ss corners put the bit-3 decision next to the grant. With the netlists before the clamps, bit 3's bit line rose while the register loaded in 5 of its conversions at ss_cold and 125 MS/s (still_at_load); with them, none does. late_captures, printed without a row, still counts the conversions whose decision came in the 0.2 ns between the grant and the clamps; each of those captures finished before the register's load window opened. The completion detector waits longer after a falling code output than after a rising one, and at ss_hot ready stood at its rail only 54 ps before the next sampling edge after the centre of code 32; a stronger pull-up on the ready wait brings that to 157 ps (doc/notes/timing-decision-after-grant.md).
 
 ![Spectrum of the sine_low record at ff_hot](doc/plots/spectrum_ff_hot.png)
 

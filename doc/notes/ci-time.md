@@ -57,6 +57,23 @@ At the ss corners six decisions now fit before the timeout where four did, and t
 
 ## Sine benches started trimmed
 
-The last CI run on record, of the commits up to 315035e, did not finish within 120 minutes. The sine benches therefore no longer repeat the wake-up and the search, which the convert bench already runs at every corner: netlists/dogwood.spice now holds the channel (every block but the search) as a subcircuit of its own, and benches/sine.inc drives its trim pins with code 32, cal_short low and cal_done high three periods after release, each through a kit buffer. In the sine_low run at tt of 2026-12-22 about 23 % of the time points fell before 420 ns, the end of the search, and the record needed 188 periods; the bench now stops after 140. A 14-period run of the new deck at tt took 179.6 s of one core and gave its first ready at 67.7 ns, with codes that follow the sine. No whole sine run and no CI run has been made with it yet, so its saving is an estimate of about a quarter of each sine run.
+The last CI run on record, of the commits up to 315035e, did not finish within 120 minutes. The sine benches therefore no longer repeat the wake-up and the search, which the convert bench already runs at every corner: netlists/dogwood.spice now holds the channel (every block but the search) as a subcircuit of its own, and benches/sine.inc drives its trim pins with code 32, cal_short low and cal_done high three periods after release, each through a kit buffer. In the sine_low run at tt of 2026-12-22 about 23 % of the time points fell before 420 ns, the end of the search, and the record needed 188 periods; the bench now stops after 140. A 14-period run of the new deck at tt took 179.6 s of one core and gave its first ready at 67.7 ns, with codes that follow the sine. The CI run of commit c163ede, below, is the first with it.
 
 A side-by-side piece of the private deck on the first 192 ns at tt cost 437 s with the old DAC drivers and 451 s with the NOR-gated ones, with 9031 and 9475 time points and 26 to 27 % of them rejected, so the fifth that the new drivers cost on 24 periods arises later in that record; where, was not found.
+
+## Run of commit c163ede
+
+A clean-clone `.ci/run` of commit c163ede on 2026-12-22, on 8 cores with an empty HOME, took 62 min 53 s and exited 0: SIGNOFF PASS for comparator.toml and SIGNOFF OPEN for dogwood.toml, 98 tests passed. The CPU time of each converter run was read from ps every 20 s, so each figure may be up to 20 s short:
+
+| Run | CPU min |
+|---|---|
+| sine_low tt, ss_cold, ss_hot, ff_hot | 26.3, 19.3, 17.6, 28.6 |
+| sine_high tt, ss_cold, ss_hot, ff_hot | 26.0, 18.6, 17.6, 29.1 |
+| convert 62.5 MS/s tt, ss_cold, ss_hot, ff_hot | 15.3, 14.6, 13.9, 15.7 |
+| convert 125 MS/s tt, ss_cold, ss_hot, ff_hot | 10.6, 7.1, 7.0, 12.3 |
+| convert 125 MS/s, three mismatch samples at tt | 11.6, 12.3, 12.8 |
+| end_sweep, four corners | 6.8, 7.0, 6.5, 7.1 |
+| sequencer_timing, four corners and three samples at tt | 3.8 to 5.1 each |
+| standby ff_hot, stress ff_hot | 1.7, 0.2 |
+
+Every converter run is now inside the plan's 30 CPU-minutes; the whole run is 2 min 53 s over the plan's 60 minutes and well inside the 120-minute limit. Starting the sine runs trimmed took them from 46.5 to 60 CPU-minutes in the CI run of commit 4b4e131 to 17.6 to 29.1, more than the quarter that the shorter record alone explains; the rest was not traced. The convert staircase grew from 11 to 19 levels and saves 17 more columns, and its runs cost about what they did in the CI run of commit ea57b3a.

@@ -33,6 +33,18 @@ With the clamps, the new staircase at ss_hot and 125 MS/s printed ready_lead_ps 
 1. The detector's low side at twice its width (0.3 um PMOS, 2 um NMOS) was tried and reverted: ready_lead_ps became 50 ps at ss_hot and 78 ps at ss_cold (from 440 ps), for a reason that was not traced.
 2. The wait's PMOS at 0.5 um (kept): ready_lead_ps 157 ps at ss_hot and 548 ps at ss_cold, ready_margin_ps 608 and 617 ps there, and end_sweep at ff_hot 278 ps.
 
+## Still open at ss_hot
+
+The clean-clone CI run of commit c163ede refused the sine_high record at ss_hot. In a 19-period copy of that deck with the grant, the clamps' gate, the comparator outputs and the bit-3 nodes saved, run by hand, the conversion sampled at 132.3 ns goes as follows. The bit-3 decision starts to regenerate at 5.75 ns, the grant passes half the supply at 5.83 ns while outp is still at 0.15 V, below the valid detector's switching point, and stop rises 0.15 to 0.25 ns later. outp reaches 0.86 V at 6.05 ns against the half-on clamps and falls only when the comparator resets at 6.2 ns. Bit 3's capture node falls to 0.43 V and its bit line stops at 0.47 to 0.49 V through the whole load window (6.25 to 6.65 ns), so code2 closes between the rails and takes 0.7 ns to fall. ready rises at 7.27 ns and falls again at 7.45 ns, when the completion detector reports code2 between the rails 0.5 ns after it passed its window, and rises once more 50 ps after the next sampling edge. still_at_load does not see it in the convert staircase, because no level there starts a decision that close to the grant.
+
+4. Clamps driven from a copy of the arbiter's filter, so that they close together with the grant (tried and reverted): in the same 19-period deck every conversion raised one ready inside its period, and the bit-3 decision of the conversion at 132.3 ns moved no node. But the copy loads lock_t and lock_v, and sequencer_timing at ss_hot printed timeout 5.869 ns (at most 5.85) and tracking 1.783 ns (at least 1.8).
+
+5. Clamps gated by a kit inverter from grant_b, as in attempt 2, so that they close about 0.1 ns earlier than through stop (tried and reverted): in the same 19-period deck the conversion at 132.3 ns moved no node, outp peaking at 0.58 V before the clamps held it, and sequencer_timing kept timeout 5.836 ns and tracking 1.819 ns at ss_hot. But convert at ss_hot and 125 MS/s then printed moving_at_load 3: in one conversion the clamps cut bit 3's capture part way and its bit line stood at 0.41 to 0.45 V through the window, and in two others a capture ran into the window.
+
+In the CI run of commit c163ede the third mismatch sample of convert at tt also moved a bit line while the register loaded in one conversion (moving_at_load 1; the row reads the nominal runs only).
+
+What is left is a capture cut part way, which the bit cell's weak keeper cannot finish before the window. The next step is a forbid that closes with the grant without slowing it, or a bit cell whose own latch finishes a cut capture within about 0.2 ns.
+
 ## Other runs of the kept fix (`signoff sim`, 2026-12-22)
 
 | Bench | Corner | Figures |

@@ -163,7 +163,7 @@ def late_captures(table, vdd, count, bits=8, grant="grant", threshold=0.2):
 
     Between the grant and the next sampling edge every bit line is either held at its stored
     level or falls as the bit cells reset, so a bit line of column bpN or bnN that rises through
-    threshold * vdd there was moved by a decision that the grant should have forbidden.
+    threshold * vdd there was moved by a decision that came after the grant.
     """
     names = [f"b{side}{bit}" for bit in range(bits) for side in "pn"] + [grant]
     missing = [name for name in names if name not in table]

@@ -23,8 +23,8 @@ Xclk_n clkc fire_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 * A buffered copy keeps the arm and footer load off clkc. The footer closes every capture
 * stack while the comparator resets, so a cell armed in that phase never sees the old decision.
 * While it is closed the stacks are lifted to a threshold below vdd through the arm devices.
-* That alone does not stop a capture, so the timing block also holds the comparator outputs
-* low from a granted timeout on, and a later decision reaches no capture stack.
+* That alone does not stop a capture, so the two clamps below also hold the comparator
+* outputs low from two gates after a granted timeout.
 Xcopy_p phase_b clkc vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 Xcopy_n phase_b clkc vss vss sg13_lv_nmos w=0.8u l=0.13u
 Xphase_p1 phase_m stop vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ two in series, twice the width of a single pull-up
@@ -36,10 +36,10 @@ Xfooter_p eval phase vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ lifts the stacks to v
 
 * forbid a decision that comes after a granted timeout
 * The arbiter grants only while both outputs are below the low switching point of the valid
-* detector, so no capture has begun. Holding both outputs low from then until the next
-* sampling edge keeps a later decision off every capture stack, and the pending bit is forced
-* cleanly. stop comes from the grant, so the grant itself, which times the timeout, carries
-* no more load.
+* detector. Two gates later stop holds both outputs low until the next sampling edge, so a
+* decision that regenerates after that reaches no capture stack, and the pending bit is
+* forced. A decision that starts just before the grant can still be cut part way. stop
+* comes from the grant, so the grant itself, which times the timeout, carries no more load.
 Xforbid_p outp stop vss vss sg13_lv_nmos w=2u l=0.13u $ holds outp near 0.2 V against the comparator's 1.6 um output PMOS
 Xforbid_n outn stop vss vss sg13_lv_nmos w=2u l=0.13u
 

@@ -25,10 +25,10 @@ Xtimer clk speed pd expire vdd vss timer
 
 * arbitrate between the timeout and a decision in flight
 * A decision that the loop has seen holds the grant off until its capture is stored and the
-* comparator has reset. A grant holds the comparator outputs low and turns the capture footer
-* off (in the loop, through stop), so a decision that comes after it starts no capture. The
-* filter passes the grant only once the two gates have parted by a threshold, so a metastable
-* pair never reaches the state gate.
+* comparator has reset. Two gates after a grant, stop makes the loop hold the comparator
+* outputs low and turn the capture footer off, so a decision that regenerates after that
+* starts no capture. The filter passes the grant only once the two gates have parted by a
+* threshold, so a metastable pair never reaches the state gate.
 Xvalid valid idle vdd vss sg13g2_inv_1
 Xlock_t lock_t expire lock_v vdd vss sg13g2_nand2_2 $ expire is already low while clk is high
 Xlock_v lock_v valid lock_t vdd vss sg13g2_nand2_2 $ also sources the grant through the filter

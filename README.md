@@ -126,7 +126,7 @@ Run the converter on a full-scale sine at the typical corner and plot its spectr
 make spectrum
 ```
 
-The sine run alone took about 60 minutes of one core in a `signoff sim` run of 2026-12-22.
+The sine run at tt alone took 26 minutes of one core in the CI run of commit c163ede.
 
 Run the project's own tests (the measurements and the search logic's leakage):
 
@@ -134,7 +134,7 @@ Run the project's own tests (the measurements and the search logic's leakage):
 make test
 ```
 
-Run the whole sign-off, as CI does (84 minutes on 8 cores in the CI run of commit ea57b3a, before the sine runs grew past 60 minutes, doc/notes/ci-time.md):
+Run the whole sign-off, as CI does (the whole CI run of commit c163ede took 63 minutes on 8 cores, doc/notes/ci-time.md):
 
 ```
 make signoff

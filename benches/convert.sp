@@ -89,8 +89,9 @@ c0 code0 0 10f
 
 * shunt every node by 10 Gohm, because the operating point does not converge at ss_cold without it
 .option method=gear rshunt=1e10
-* save the grant and the bit lines too, because a bit line that rises after the grant shows a
-* decision that the grant should have forbidden
+* save the grant, the register load window and the bit lines too, because a bit line that
+* rises after the grant shows a decision that came after it, and one that moves inside the
+* window reaches the register
 .save v(pd) v(clk) v(ready) v(cal_done) v(sinp) v(sinn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xchannel.xsequence.xp0) v(xdut.xchannel.xsequence.xn0) v(xdut.xchannel.xsequence.timeout)
 + v(xdut.xchannel.xsequence.xtiming.grant) v(xdut.xchannel.xsequence.ld) v(xdut.xchannel.bp0) v(xdut.xchannel.bn0) v(xdut.xchannel.bp1) v(xdut.xchannel.bn1) v(xdut.xchannel.bp2) v(xdut.xchannel.bn2) v(xdut.xchannel.bp3) v(xdut.xchannel.bn3) v(xdut.xchannel.bp4) v(xdut.xchannel.bn4) v(xdut.xchannel.bp5) v(xdut.xchannel.bn5) v(xdut.xchannel.bp6) v(xdut.xchannel.bn6) v(xdut.xchannel.bp7) v(xdut.xchannel.bn7)
 

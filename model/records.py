@@ -158,6 +158,15 @@ def staircase_periods(table, vdd, count):
     return clock_edges[start:start + count + 1]
 
 
+def bit_line_columns(table, bits=8, extra=()):
+    """Names of the bit-line columns bpN and bnN, after checking that they and extra are in the table."""
+    names = [f"b{side}{bit}" for bit in range(bits) for side in "pn"]
+    missing = [name for name in names + list(extra) if name not in table]
+    if missing:
+        raise RecordError(f"the record lacks the columns {', '.join(missing)}")
+    return names
+
+
 def late_captures(table, vdd, count, bits=8, grant="grant", threshold=0.2):
     """Number of the count conversions in which a bit line rises after the timeout's grant.
 
@@ -165,14 +174,11 @@ def late_captures(table, vdd, count, bits=8, grant="grant", threshold=0.2):
     level or falls as the bit cells reset, so a bit line of column bpN or bnN that rises through
     threshold * vdd there was moved by a decision that came after the grant.
     """
-    names = [f"b{side}{bit}" for bit in range(bits) for side in "pn"] + [grant]
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise RecordError(f"the record lacks the columns {', '.join(missing)}")
+    names = bit_line_columns(table, bits, [grant])
     time = table["time"]
     edges = staircase_periods(table, vdd, count)
     grants = rising_edges(time, table[grant], vdd / 2)
-    rising = np.concatenate([rising_edges(time, table[name], threshold * vdd) for name in names[:-1]])
+    rising = np.concatenate([rising_edges(time, table[name], threshold * vdd) for name in names])
     late = 0
     for edge, next_edge in zip(edges[:-1], edges[1:]):
         granted = grants[(grants > edge) & (grants < next_edge)]
@@ -189,10 +195,7 @@ def moving_at_load(table, vdd, count, bits=8, load="ld", band=0.1):
     it stands more than band * vdd from both rails as the window closes. Each conversion must
     hold one load window.
     """
-    names = [f"b{side}{bit}" for bit in range(bits) for side in "pn"] + [load]
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise RecordError(f"the record lacks the columns {', '.join(missing)}")
+    names = bit_line_columns(table, bits, [load])
     time = table["time"]
     edges = staircase_periods(table, vdd, count)
     opens = rising_edges(time, table[load], vdd / 2)
@@ -206,7 +209,7 @@ def moving_at_load(table, vdd, count, bits=8, load="ld", band=0.1):
         if closed.size == 0:
             raise RecordError(f"the register load from {opened[0] * 1e9:.2f} ns does not close before the next edge")
         window = (time >= opened[0]) & (time <= closed[0])
-        for name in names[:-1]:
+        for name in names:
             inside = np.concatenate([table[name][window], value_at(time, table[name], [opened[0], closed[0]])])
             final = value_at(time, table[name], closed[0])
             if np.ptp(inside) > band * vdd or band * vdd < final < (1 - band) * vdd:

@@ -173,8 +173,8 @@ With the extracted comparator the converter decided six bits at tt and four at s
      - Both slopes start at rising edges with two capacitors used in turn, k is chosen from the whole path, and the timeout is held by a row at every corner and over mismatch samples.
      - netlists/timer.spice starts both slopes at rising edges with two capacitors in turn (k = 1.56). Rows ``timeout`` and ``timeout_early`` at every corner and with three mismatch samples at tt, all met in the CI run of commit ea57b3a after the mirror pairs were lengthened (doc/notes/timer-design.md), and sequencer_timing at the crossed corners with the earlier mirrors (doc/notes/crossed-corners.md, not repeated since).
    * - RV11
-     - A decision up to 0.7 ns after the grant still captured, so a bit line moved while the register loaded.
+     - A decision up to 0.7 ns after the grant moved a bit line while the register loaded.
      - serious
-     - stop holds both comparator outputs low.
-     - convert rows ``still_at_load`` and ``ready_in_period`` (doc/notes/timing-decision-after-grant.md).
+     - stop holds both comparator outputs low; open for a decision just before the grant (``decision_at_grant``).
+     - Rows ``still_at_load``, ``ready_in_period`` (doc/notes/timing-decision-after-grant.md).
 

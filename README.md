@@ -50,7 +50,7 @@ At wake-up the first conversion samples the input, so both top plates carry its 
 
 ## Results
 
-Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the clean-clone CI run of commit c163ede on 2026-12-22 (62 min 53 s on 8 cores, SIGNOFF PASS for comparator.toml, SIGNOFF OPEN for dogwood.toml), unless the source column says otherwise. The sine benches start the channel already trimmed (trim code 32, cal_done raised by the bench three periods after release), without the wake-up and search that the convert bench shows at every corner. The model figures do not exist yet. doc/notes/ci-time.md gives the cost of each run.
+Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the clean-clone CI run of commit c163ede on 2026-12-22 (62 min 53 s on 8 cores, SIGNOFF PASS for comparator.toml, SIGNOFF OPEN for dogwood.toml), unless the source column says otherwise. The sine benches start the channel already trimmed (trim code 32, cal_done raised by the bench three periods after release), without the wake-up and search that the convert bench shows at every corner. At ss_hot the first sample after release is lost, because the boost capacitors of the sampling switches have not charged by the first tracking phase, and the first conversion ends only at the timer's first request, 68 ns after release; the sine_low record there then holds only 127 of its 128 conversions (doc/notes/frontend-bootstrap-first-track.md). The model figures do not exist yet. doc/notes/ci-time.md gives the cost of each run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|

@@ -43,7 +43,19 @@ The clean-clone CI run of commit c163ede refused the sine_high record at ss_hot.
 
 In the CI run of commit c163ede the third mismatch sample of convert at tt also moved a bit line while the register loaded in one conversion (moving_at_load 1; the row reads the nominal runs only).
 
-What is left is a capture cut part way, which the bit cell's weak keeper cannot finish before the window. The next step is a forbid that closes with the grant without slowing it, or a bit cell whose own latch finishes a cut capture within about 0.2 ns.
+What is left is a capture cut part way, which the bit cell's weak keeper cannot finish before the window. Two bit cells with a stronger latch were tried next.
+
+6. The keeper's pull-down at 0.6 um in series with a 0.6 um device gated by rst_b, so that it never fights the precharge, in place of the 0.15 um pull-down (tried and reverted). `signoff sim` runs of 2026-12-23 at 125 MS/s kept every row that holds now at ss_hot (still_at_load 0, ready_in_period 142 ps, ready_margin 556 ps), ss_cold (0, 572 ps, 616 ps) and ff_hot (code error 1.1 LSB, ready_margin 295 ps); sequencer_timing at ss_hot printed timeout 5.8355 ns and tracking 1.8278 ns, and end_sweep at ff_hot 278.6 ps. In the 19-period copy of the sine_high deck at ss_hot the conversion at 132.3 ns raised one ready inside its period, but bit 3's bit line still rose from 0.88 V to its rail inside the load window. At tt the second mismatch sample of convert read 3 LSB (convert_mismatch, at most 2, a row met since commit 569ed6e): at the centre of code 175 the bit-4 decision came 1.14 ns after bit 5 (0.96 ns in the nominal run), the mark of a residue very close to its threshold, and went the other way, and bit 1 was then forced, so the code read 178. With the old 0.15 um pull-down and two idle devices per cell in the places of the new ones, so that the netlist holds the same devices in the same order as in this attempt, the same sample read 174 (2 LSB), which points at the stronger latch, not at a reshuffled mismatch draw.
+
+7. A pull-down of three 1.2, 0.8 and 1.2 um devices in series on each side, gated by the bit line, by stop and by rst_b, so that it joins the latch only after a grant (tried and reverted). sequencer_timing at ss_hot kept timeout 5.8349 ns and tracking 1.8276 ns, but convert at ss_hot and 125 MS/s read 24.05 LSB where it reads 16 now (a pending row, but worse): the first device's drain slows every capture, and fewer decisions fit before the timeout.
+
+A bench outside the project, one bit cell at ss_hot with its bit lines loaded with 40 fF (an estimate), outp raised to 0.9 V and pulled down again at a swept time, shows why neither is enough. With the present cell a capture cut with the capture node at 0.33 V took 900 ps to bring its bit line to 90 % of the supply, and one cut at 0.37 V did not get there in the 2.7 ns that the run went on. With attempt 7 a cut at 0.35 V took 871 ps, and with a small local inverter driving a 0.6 um pull-down (a variant not run in the converter) a cut at 0.39 V took 560 ps, while an uncut capture became 20 ps slower. Near the trip point the devices of these latches are barely on at 1.08 V, so a cut capture resolves with a time constant of order 100 ps, against about 0.2 ns from the clamps to the load window at ss_hot. The timeout rows leave no room to open the window later (timeout 5.836 ns at ss_hot against at most 5.85, and 5.51 ns in a mismatch sample against at least 5.5), and ready_in_period leaves 157 ps at ss_hot.
+
+A forbid that closes with the grant was tried once more.
+
+8. Clamps driven from a copy of the arbiter's filter at a quarter of the size of attempt 4 (0.5 um PMOS, 0.3 um NMOS), in place of the clamps on stop (tried and reverted). sequencer_timing at ss_hot printed timeout 5.8461 ns and tracking 1.8122 ns, both met, and in the 19-period sine_high copy at ss_hot outp of the conversion at 132.3 ns peaked at 0.35 V and no bit line moved in any load window. But convert at 125 MS/s printed still_at_load 1 at ss_hot and at ss_cold: at ss_hot the clamps cut a bit-3 capture at the grant, and bn3 stood at 0.49 to 0.57 V through the window; the code error at ss_hot became 23.95 LSB.
+
+Every place of the forbid so far leaves a window in which a decision is cut part way: the clamps close at some time after the grant, and a decision that is regenerating then leaves its capture node wherever it stands. Moving the forbid changes which conversions fall in that window, not whether one can, and a latch in the bit cell at 1.08 V does not finish a cut capture in the 0.2 ns left. The case stays open as decision_at_grant in signoff/pending.
 
 ## Other runs of the kept fix (`signoff sim`, 2026-12-22)
 

@@ -44,7 +44,7 @@ def main():
             print(f"level {level:+.5f} V: code {code}, ideal {records.ideal_codes(level):.2f}", file=sys.stderr)
 
     columns = ["time", "pd", "clk", "ready", "sinp", "sinn", "xp0", "xn0", "timeout"] + [f"code{bit}" for bit in range(8)]
-    columns += ["grant", "ld"] + [f"b{side}{bit}" for bit in range(8) for side in "pn"]
+    columns += ["grant", "ld"] + records.bit_line_names()
     return records.run_post(arguments.table, columns, lambda table, vdd: figures(table, vdd, arguments.levels), report)
 
 

@@ -158,9 +158,14 @@ def staircase_periods(table, vdd, count):
     return clock_edges[start:start + count + 1]
 
 
+def bit_line_names(bits=8):
+    """Names of the bit-line columns, bpN and bnN for each bit."""
+    return [f"b{side}{bit}" for bit in range(bits) for side in "pn"]
+
+
 def bit_line_columns(table, bits=8, extra=()):
     """Names of the bit-line columns bpN and bnN, after checking that they and extra are in the table."""
-    names = [f"b{side}{bit}" for bit in range(bits) for side in "pn"]
+    names = bit_line_names(bits)
     missing = [name for name in names + list(extra) if name not in table]
     if missing:
         raise RecordError(f"the record lacks the columns {', '.join(missing)}")

@@ -177,4 +177,9 @@ With the extracted comparator the converter decided six bits at tt and four at s
      - serious
      - stop holds both comparator outputs low; open for a decision just before the grant (``decision_at_grant``).
      - Rows ``still_at_load``, ``ready_in_period`` (doc/notes/timing-decision-after-grant.md).
+   * - RV12
+     - The calibration hold counted a first tracking phase that had not sampled, so the search trimmed on emptied plates.
+     - serious
+     - Open: a hold that waits for a sampled phase lost ``still_at_load`` (``decision_at_grant``).
+     - Row ``wake_offset``, four attempts.
 

@@ -46,11 +46,11 @@ Each block is one hand-written subcircuit in netlists/, with the reason for each
 
 pd is the only reset of the offset search. Hold it high while vdd ramps and release it only once the supply is within 1.08 to 1.32 V. If the supply ramps with pd low, the search's flip-flops power up in any state, and cal_done can rise with a trim code that no search found, so the channel would flag codes with its offset untrimmed. The search starts when pd falls.
 
-At wake-up the first conversion samples the input, so both top plates carry its common mode. From the end of that conversion until the search raises cal_done, the sampling switches stay open and the short stays closed, and each conversion stops once the comparator has decided its MSB. The plates therefore settle over whole periods, every vote sees equal plates, and the DAC's MSB step has most of a period to settle through the short before the next vote. When cal_short falls, the short opens first and tracking starts. ready rises only in conversions whose sampling edge saw cal_done high, and first in the second such conversion, because a slow last vote can leave the first one little tracking time.
+The calibration hold starts with the first register load after a tracking phase, so normally the first conversion samples the input and both top plates carry its common mode. That first tracking phase does not always sample. At ss_hot it comes before the boost capacitors of the sampling switches have charged, and a release late in the low half of clk leaves it too short at any corner. The search then votes on plates near the 0 V of power-down and finds a wrong trim code. This fault stands open in signoff/pending as wake_offset (doc/notes/frontend-bootstrap-first-track.md). From the end of that conversion until the search raises cal_done, the sampling switches stay open and the short stays closed, and each conversion stops once the comparator has decided its MSB. The plates therefore settle over whole periods, every vote sees equal plates, and the DAC's MSB step has most of a period to settle through the short before the next vote. When cal_short falls, the short opens first and tracking starts. ready rises only in conversions whose sampling edge saw cal_done high, and first in the second such conversion, because a slow last vote can leave the first one little tracking time.
 
 ## Results
 
-Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the clean-clone CI run of commit c163ede on 2026-12-22 (62 min 53 s on 8 cores, SIGNOFF PASS for comparator.toml, SIGNOFF OPEN for dogwood.toml), unless the source column says otherwise. The sine benches start the channel already trimmed (trim code 32, cal_done raised by the bench three periods after release), without the wake-up and search that the convert bench shows at every corner. At ss_hot the first sample after release is lost, because the boost capacitors of the sampling switches have not charged by the first tracking phase, and the first conversion ends only at the timer's first request, 68 ns after release; the sine_low record there then holds only 127 of its 128 conversions (doc/notes/frontend-bootstrap-first-track.md). The model figures do not exist yet. doc/notes/ci-time.md gives the cost of each run.
+Every converter bench simulates the comparator as drawn and extracted, with the other blocks from their schematics. The figures come from the clean-clone CI run of commit c163ede on 2026-12-22 (62 min 53 s on 8 cores, SIGNOFF PASS for comparator.toml, SIGNOFF OPEN for dogwood.toml), unless the source column says otherwise. The sine benches start the channel already trimmed (trim code 32, cal_done raised by the bench three periods after release), without the wake-up and search that the convert bench shows at every corner. At ss_hot the first sample after release is lost, because the boost capacitors of the sampling switches have not charged by the first tracking phase, and the first conversion ends only at the timer's first request, 68 ns after release; the sine_low record there then holds only 127 of its 128 conversions (doc/notes/frontend-bootstrap-first-track.md). The offset search loses that sample too, as the Calibration section explains. The model figures do not exist yet. doc/notes/ci-time.md gives the cost of each run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -74,6 +74,7 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | trim_span | at least 24 mV | 40.8 | 26.6 | 36.3 | 56.7 | met | extracted comparator, CI run of c163ede |
 | trim_step | at most 2 mV | 1.43 | 0.98 | 1.38 | 1.90 | met | extracted comparator, CI run of c163ede |
 | offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | met, -1.98 to -0.02 over all corners | extracted comparator, CI run of c163ede |
+| wake_offset, project row (2 samples, 125 MS/s) | within 2.3 mV | | | 38.01, -0.07 | | open | extracted comparator, `signoff sim` runs of 2026-12-23; the search votes on emptied plates after some releases, and the convert bench's own search ends at trim code 63 at ss_cold |
 | standby | at most 10 uA | | | | 9.36 | met | extracted comparator, CI run of c163ede |
 | stress, project row | at most 1.65 V | | | | 1.557 | met | schematic bootstrap, CI run of c163ede |
 | comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS | drawn and extracted comparator, CI run of c163ede |

@@ -218,6 +218,22 @@ cloadn outn 0 20f
 """
 
 
+def run_ngspice(deck, path):
+    """Write a deck to path, run it in batch in its folder and return the log; an exit status or error line fails."""
+    log = path.with_suffix(".log")
+    path.write_text(deck)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
+    trouble = re.search(r"(?im)^.*(timestep too small|^\s*error\b|^\s*fatal\b|simulation\(s\) aborted"
+                        r"|no such command|undefined parameter|unable to open).*$", text)
+    if trouble:
+        raise BenchError(f"ngspice reported '{trouble[0].strip()}', see {log}")
+    return text
+
+
 class DecisionEngine:
     """Runs the comparator once per point in a batch ngspice run."""
 
@@ -270,19 +286,7 @@ class DecisionEngine:
 
     def decide(self, points):
         self.runs += 1
-        deck = self.folder / f"{self.name}_{self.runs:02d}.sp"
-        log = deck.with_suffix(".log")
-        deck.write_text(self.deck(points))
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=stream,
-                                  stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
-        trouble = re.search(r"(?im)^.*(timestep too small|^\s*error\b|^\s*fatal\b|simulation\(s\) aborted"
-                            r"|no such command|undefined parameter|unable to open).*$", text)
-        if trouble:
-            raise BenchError(f"ngspice reported '{trouble[0].strip()}', see {log}")
+        text = run_ngspice(self.deck(points), self.folder / f"{self.name}_{self.runs:02d}.sp")
         return parse_decisions(text, len(points), self.supply)
 
 

@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.offset import code_from_levels
-from benches.trim import BenchError, corner_setup, stdcell_library
+from benches.trim import BenchError, corner_setup, run_ngspice, stdcell_library
 
 LIBRARY = ROOT / "build" / "cosim" / "offset_search.so"
 LEAVES = ("bootstrap", "short", "cdac", "comparator", "bitcell", "arm", "loop", "timer", "timing", "register")
@@ -372,22 +371,6 @@ def trip_deck(header, converter, speed, period, code, supply):
     ])
 
 
-def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(deck)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
-    trouble = re.search(r"(?im)^.*(timestep too small|^\s*error\b|^\s*fatal\b|simulation\(s\) aborted"
-                        r"|no such command|undefined parameter|unable to open).*$", text)
-    if trouble:
-        raise BenchError(f"ngspice reported '{trouble[0].strip()}', see {log}")
-    return text
-
-
 def main():
     folder, header, netlist, supply = corner_setup("wake_trim")
     speed = int(float(os.environ.get("SIGNOFF_SPEED") or 1))
@@ -403,14 +386,14 @@ def main():
     # Wake the converter and let the search run to cal_done
     stop = release_ns + 60 * period
     progress(f"waking the converter, {stop:g} ns")
-    run_ngspice(wake_deck(header, converter, speed, period, release_ns, stop, supply), folder, "wake")
+    run_ngspice(wake_deck(header, converter, speed, period, release_ns, stop, supply), folder / "wake.sp")
     columns = read_table((folder / "wake.txt").read_text(), ["time", "cal_done", "strobe", "topp", "topn"] + TRIM_NAMES)
     code, common_mode, search_s = search_figures(columns, supply, release_ns * 1e-9)
     progress(f"trim code {code}, plates at {common_mode:.4f} V during the search, cal_done {search_s * 1e9:.1f} ns after release")
 
     # Find the comparator's trip point at the found code and the input common mode
     progress(f"bisecting the trip point of code {code}")
-    text = run_ngspice(trip_deck(header, converter, speed, period, code, supply), folder, "trip")
+    text = run_ngspice(trip_deck(header, converter, speed, period, code, supply), folder / "trip.sp")
     trip = trip_from_decisions(parse_trip_decisions(text, supply), RESOLUTION)
     progress(f"trip point {trip * 1e3:.3f} mV")
     print(f"offset_mv = {trip * 1e3:.4f}")

@@ -77,3 +77,18 @@ A clean-clone `.ci/run` of commit c163ede on 2026-12-22, on 8 cores with an empt
 | standby ff_hot, stress ff_hot | 1.7, 0.2 |
 
 Every converter run is now inside the plan's 30 CPU-minutes; the whole run is 2 min 53 s over the plan's 60 minutes and well inside the 120-minute limit. Starting the sine runs trimmed took them from 46.5 to 60 CPU-minutes in the CI run of commit 4b4e131 to 17.6 to 29.1, more than the quarter that the shorter record alone explains; the rest was not traced. The convert staircase grew from 11 to 19 levels and saves 17 more columns, and its runs cost about what they did in the CI run of commit ea57b3a.
+
+## The wake_trim bench
+
+The CI run of commit c2a3ec4, which added the wake_trim bench, did not finish within 120 minutes. That bench adds 16 whole-converter runs (four corners, two speeds, two samples), each a wake deck to cal_done and a short trip deck. On 2026-12-23 this machine ran about 2.2 times slower per core than in the run of commit c163ede above (convert at ss_hot and 125 MS/s: 17 CPU-minutes against 7.0).
+
+The wake deck's step was capped at 50 ps by its print step. `signoff sim` runs of the bench with both samples at once, on 2026-12-23, with /usr/bin/time:
+
+| Corner and speed | Largest step | Trim codes | Offsets | Plates during the search | CPU min, both samples |
+|---|---|---|---|---|---|
+| ss_hot, 125 MS/s | 50 ps | 63, 32 | 38.01, -0.07 mV | 0.003, 0.361 V | 31.2 |
+| ss_hot, 125 MS/s | 200 ps | 63, 32 | 38.01, -0.07 mV | 0.003, 0.362 V | 22.2 |
+| ss_cold, 62.5 MS/s | 50 ps | 30, 63 | -0.22, 25.76 mV | 0.597, 0.341 V | 34.7 |
+| ss_cold, 62.5 MS/s | 200 ps | 30, 63 | -0.22, 25.76 mV | 0.597, 0.343 V | 27.1 |
+
+The wake deck now caps its step at 200 ps. The trip deck keeps 50 ps; it takes about 2.5 of each run's CPU-minutes. At 62.5 MS/s the search lasts about 700 ns against 405 ns at 125 MS/s, so those runs cost the most.

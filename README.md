@@ -46,7 +46,7 @@ Each block is one hand-written subcircuit in netlists/, with the reason for each
 
 pd is the only reset of the offset search. Hold it high while vdd ramps and release it only once the supply is within 1.08 to 1.32 V. If the supply ramps with pd low, the search's flip-flops power up in any state, and cal_done can rise with a trim code that no search found, so the channel would flag codes with its offset untrimmed. The search starts when pd falls.
 
-The calibration hold starts with the first register load after a tracking phase, so normally the first conversion samples the input and both top plates carry its common mode. That first tracking phase does not always sample. At ss_hot it comes before the boost capacitors of the sampling switches have charged, and a release late in the low half of clk leaves it too short at any corner. The search then votes on plates near the 0 V of power-down and finds a wrong trim code. This fault stands open in signoff/pending as wake_offset (doc/notes/frontend-bootstrap-first-track.md). From the end of that conversion until the search raises cal_done, the sampling switches stay open and the short stays closed, and each conversion stops once the comparator has decided its MSB. The plates therefore settle over whole periods, every vote sees equal plates, and the DAC's MSB step has most of a period to settle through the short before the next vote. When cal_short falls, the short opens first and tracking starts. ready rises only in conversions whose sampling edge saw cal_done high, and first in the second such conversion, because a slow last vote can leave the first one little tracking time.
+The calibration hold starts with the first register load after a tracking phase, so normally the first conversion samples the input and both top plates carry its common mode. That first tracking phase does not always sample. After a release at ss_hot, and at tt after one just before a falling clk edge, it comes before the boost capacitors of the sampling switches have charged, and a release late in the low half of clk leaves it too short at any corner. The hold then starts before any tracking phase has sampled, or after one too short to settle, and the search votes on plates well below the input's common mode (0.003 V at ss_hot and 0.343 V at ss_cold in the wake_trim runs of 2026-12-23 that missed the row) and finds a wrong trim code. This fault stands open in signoff/pending as wake_offset (doc/notes/frontend-bootstrap-first-track.md). From the end of that conversion until the search raises cal_done, the sampling switches stay open and the short stays closed, and each conversion stops once the comparator has decided its MSB. The plates therefore settle over whole periods, every vote sees equal plates, and the DAC's MSB step has most of a period to settle through the short before the next vote. When cal_short falls, the short opens first and tracking starts. ready rises only in conversions whose sampling edge saw cal_done high, and first in the second such conversion, because a slow last vote can leave the first one little tracking time.
 
 ## Results
 

@@ -215,10 +215,7 @@ def wake_deck(header, converter, speed, period, release, stop, supply):
         "save v(pd) v(cal_done) v(xdut.strobe) v(xdut.xchannel.topp) v(xdut.xchannel.topn) "
         + " ".join(f"v(xdut.{name})" for name in TRIM_NAMES),
         f"stop when v(cal_done) > {0.5 * supply:.4g}",
-        "* cap the step at 200 ps: in signoff sim runs of 2026-12-23 (doc/notes/ci-time.md), 50 ps gave the",
-        "* same trim codes and offsets at ss_hot 125 MS/s and ss_cold 62.5 MS/s, plates within 2 mV, for",
-        "* 28 to 41 % more CPU time",
-        f"tran 50p {stop}n 0 200p",
+        f"tran 50p {stop}n",
         "* run on 4 ns past the rise of cal_done, so that the trim pins settle",
         "let halted = time[length(time) - 1]",
         f"if halted lt {stop * 1e-9 - 1e-12:.6g}",

@@ -46,7 +46,7 @@ Each block is one hand-written subcircuit in netlists/, with the reason for each
 
 pd is the only reset of the offset search. Hold it high while vdd ramps and release it only once the supply is within 1.08 to 1.32 V. If the supply ramps with pd low, the search's flip-flops power up in any state, and cal_done can rise with a trim code that no search found, so the channel would flag codes with its offset untrimmed. The search starts when pd falls.
 
-The calibration hold starts with the first register load after a tracking phase, so normally the first conversion samples the input and both top plates carry its common mode. That first tracking phase does not always sample. After a release at ss_hot, and at tt after one just before a falling clk edge, it comes before the boost capacitors of the sampling switches have charged, and a release late in the low half of clk leaves it too short at any corner. The hold then starts before any tracking phase has sampled, or after one too short to settle, and the search votes on plates well below the input's common mode (0.003 V at ss_hot and 0.343 V at ss_cold in the wake_trim runs of 2026-12-23 that missed the row) and finds a wrong trim code. This fault stands open in signoff/pending as wake_offset (doc/notes/frontend-bootstrap-first-track.md). From the end of that conversion until the search raises cal_done, the sampling switches stay open and the short stays closed, and each conversion stops once the comparator has decided its MSB. The plates therefore settle over whole periods, every vote sees equal plates, and the DAC's MSB step has most of a period to settle through the short before the next vote. When cal_short falls, the short opens first and tracking starts. ready rises only in conversions whose sampling edge saw cal_done high, and first in the second such conversion, because a slow last vote can leave the first one little tracking time.
+The calibration hold starts with the first register load after a tracking phase, so normally the first conversion samples the input and both top plates carry its common mode. That first tracking phase does not always sample. After a release at ss_hot, and at tt after one just before a falling clk edge, it comes before the boost capacitors of the sampling switches have charged, and a release late in the low half of clk leaves it too short at any corner. The hold then starts before any tracking phase has sampled, or after one too short to settle, and the search votes on plates well below the input's common mode (0.003 V at ss_hot and 0.341 V at ss_cold in the wake_trim runs of 2026-12-23 that missed the row) and finds a wrong trim code. This fault stands open in signoff/pending as wake_offset (doc/notes/frontend-bootstrap-first-track.md). From the end of that conversion until the search raises cal_done, the sampling switches stay open and the short stays closed, and each conversion stops once the comparator has decided its MSB. The plates therefore settle over whole periods, every vote sees equal plates, and the DAC's MSB step has most of a period to settle through the short before the next vote. When cal_short falls, the short opens first and tracking starts. ready rises only in conversions whose sampling edge saw cal_done high, and first in the second such conversion, because a slow last vote can leave the first one little tracking time.
 
 ## Results
 
@@ -74,7 +74,7 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | trim_span | at least 24 mV | 40.8 | 26.6 | 36.3 | 56.7 | met | extracted comparator, CI run of c163ede |
 | trim_step | at most 2 mV | 1.43 | 0.98 | 1.38 | 1.90 | met | extracted comparator, CI run of c163ede |
 | offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | met, -1.98 to -0.02 over all corners | extracted comparator, CI run of c163ede |
-| wake_offset, project row (samples 1, 2 at 62.5 / 125 MS/s) | within 2.3 mV | | -0.22, 25.76 / | / 38.01, -0.07 | | open | extracted comparator, `signoff sim` runs of 2026-12-23 (the empty cells were not run by hand); the search votes on emptied plates after some releases, and the convert bench's own search ends at trim code 63 at ss_cold |
+| wake_offset, project row (samples 1, 2 at 62.5 / 125 MS/s) | within 2.3 mV | -0.71, -0.07 / -0.71, -0.07 | -0.22, 25.76 / 27.81, 25.76 | -0.37, -0.07 / 38.01, -0.07 | -1.15, 0.42 / -1.15, 0.42 | open | extracted comparator, `signoff sim` runs of 2026-12-23; the sign-off runs this row at tt only, as it runs every row with samples, and every figure here comes from hand runs; the search votes on plates well below the common mode after some releases, and the convert bench's own search ends at trim code 63 at ss_cold |
 | standby | at most 10 uA | | | | 9.36 | met | extracted comparator, CI run of c163ede |
 | stress, project row | at most 1.65 V | | | | 1.557 | met | schematic bootstrap, CI run of c163ede |
 | comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS | drawn and extracted comparator, CI run of c163ede |

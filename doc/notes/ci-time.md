@@ -91,8 +91,8 @@ The wake deck's step was capped at 50 ps by its print step. `signoff sim` runs o
 | ss_cold, 62.5 MS/s | 50 ps | 30, 63 | -0.22, 25.76 mV | 0.597, 0.341 V | 34.7 |
 | ss_cold, 62.5 MS/s | 200 ps | 30, 63 | -0.22, 25.76 mV | 0.597, 0.343 V | 27.1 |
 
-The wake deck now caps its step at 200 ps. The trip deck keeps 50 ps; it takes about 2.5 of each run's CPU-minutes. At 62.5 MS/s the search lasts about 700 ns against 405 ns at 125 MS/s, so those runs cost the most.
+Commit 53b6b7d capped the wake deck's step at 200 ps, and kept 50 ps in the trip deck, which takes about 2.5 of each run's CPU-minutes. At 62.5 MS/s the search lasts about 700 ns against 405 ns at 125 MS/s, so those runs cost the most.
 
 The 200 ps cap did not hold. In the clean-clone CI run of commit 53b6b7d on 2026-12-23, the wake decks of the second sample at tt stopped with 'Timestep too small' (at 79.6 ns at 125 MS/s and at 187.6 ns at 62.5 MS/s), and a `signoff sim` run at tt and 125 MS/s gave the same stop, where the same deck with 50 ps ran on past it. The wake deck is back on the 50 ps step, so a wake_trim run costs what the first two rows of the table give.
 
-In that CI run the sign-off ran wake_trim at tt only (4 runs, 31 CPU-minutes, two of them stopped early), because it runs a row with samples at the typical corner unless the row lists its corners. The wake_offset row now lists all four corners, so CI runs all 16. Hand runs of all 16 with the 50 ps step on 2026-12-23 took about 13 to 17 CPU-minutes each on this machine, so the row adds about 230 CPU-minutes to a CI run that took 128 min here without them.
+In that CI run the sign-off ran wake_trim at tt only (4 runs, 31 CPU-minutes, two of them stopped early), because it runs a row with samples at the typical corner unless the row lists its corners. The wake_offset row now lists all four corners, so CI runs all 16. Hand runs of all 16 with the 50 ps step on 2026-12-23 (`signoff sim`, read from ps every 20 s or from /usr/bin/time) took 11.7 to 19.4 CPU-minutes each on this machine, about 260 in all, so the row adds about 230 CPU-minutes to a CI run that took 128 min here with its 4 tt runs.

@@ -80,7 +80,7 @@ Every converter run is now inside the plan's 30 CPU-minutes; the whole run is 2 
 
 ## The wake_trim bench
 
-The CI run of commit c2a3ec4, which added the wake_trim bench, did not finish within 120 minutes. That bench adds 16 whole-converter runs (four corners, two speeds, two samples), each a wake deck to cal_done and a short trip deck. On 2026-12-23 this machine ran about 2.2 times slower per core than in the run of commit c163ede above (convert at ss_hot and 125 MS/s: 17 CPU-minutes against 7.0).
+The CI run of commit c2a3ec4, which added the wake_trim bench, did not finish within 120 minutes. Each run of that bench is a wake deck to cal_done and a short trip deck of the whole converter; the row was meant to run 16 of them (four corners, two speeds, two samples), but ran only its 4 at tt until it listed its corners (see the last paragraph). On 2026-12-23 this machine ran about 2.2 times slower per core than in the run of commit c163ede above (convert at ss_hot and 125 MS/s: 13.9 CPU-minutes in the CI run of commit 53b6b7d against 7.0).
 
 The wake deck's step was capped at 50 ps by its print step. `signoff sim` runs of the bench with both samples at once, on 2026-12-23, with /usr/bin/time:
 

@@ -9,7 +9,7 @@ COSIM := build/cosim/offset_search.so
 RTL := rtl/offset_search.sv rtl/offset_search_cosim.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all venv cosim layout layout-plot test signoff spectrum crossed clean
+.PHONY: all venv cosim layout layout-plot test signoff spectrum crossed wake-sweep clean
 
 all: venv cosim layout
 
@@ -68,6 +68,11 @@ spectrum: all
 crossed: all
 	$(WITH_VENV) signoff sim -j $(JOBS) benches/crossed.toml comparator_delay sequencer_timing bootstrap_ron cdac_settle short_settle dac_gain trim \
 	    --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs --out build/crossed
+
+# Wake the converter at every corner and both speeds, two mismatch samples each
+wake-sweep: all
+	$(WITH_VENV) signoff sim -j $(JOBS) signoff/dogwood.toml wake_trim --corner tt,ss_cold,ss_hot,ff_hot \
+	    --samples 2 --at speed=0,1 --out build/wake_sweep
 
 clean:
 	rm -rf build

@@ -74,7 +74,7 @@ Every converter bench simulates the comparator as drawn and extracted, with the 
 | trim_span | at least 24 mV | 40.8 | 26.6 | 36.3 | 56.7 | met | extracted comparator, CI run of c163ede |
 | trim_step | at most 2 mV | 1.43 | 0.98 | 1.38 | 1.90 | met | extracted comparator, CI run of c163ede |
 | offset_trimmed (10 seeds a corner) | within 2.3 mV | | | | | met, -1.98 to -0.02 over all corners | extracted comparator, CI run of c163ede |
-| wake_offset, project row (samples 1, 2 at 62.5 / 125 MS/s) | within 2.3 mV | -0.71, -0.07 / -0.71, -0.07 | -0.22, 25.76 / 27.81, 25.76 | -0.37, -0.07 / 38.01, -0.07 | -1.15, 0.42 / -1.15, 0.42 | open | extracted comparator, `signoff sim` runs of 2026-12-23; the search votes on plates well below the common mode after some releases, and the convert bench's own search ends at trim code 63 at ss_cold |
+| wake_offset, project row (samples 1, 2 at 62.5 / 125 MS/s; the sign-off runs 125 MS/s) | within 2.3 mV | -0.71, -0.07 / -0.71, -0.07 | -0.22, 25.76 / 27.81, 25.76 | -0.37, -0.07 / 38.01, -0.07 | -1.15, 0.42 / -1.15, 0.42 | open | extracted comparator, `signoff sim` runs of 2026-12-23; the search votes on plates well below the common mode after some releases, and the convert bench's own search ends at trim code 63 at ss_cold |
 | standby | at most 10 uA | | | | 9.36 | met | extracted comparator, CI run of c163ede |
 | stress, project row | at most 1.65 V | | | | 1.557 | met | schematic bootstrap, CI run of c163ede |
 | comparator DRC, LVS, extraction, trim_span, planted layout fault | clean, match, at least 24 mV, caught | pass | | | | SIGNOFF PASS | drawn and extracted comparator, CI run of c163ede |
@@ -139,6 +139,12 @@ Run the whole sign-off, as CI does (the whole CI run of commit c163ede took 63 m
 
 ```
 make signoff
+```
+
+Wake the converter with two mismatch samples at every corner and at both speeds, and report the offset that the search leaves (16 runs of the wake_trim bench, 12 to 19 minutes of one core each on 2026-12-23). The sign-off runs the wake_offset row at 125 MS/s only, because the eight runs at 62.5 MS/s would take CI past its 120 minutes:
+
+```
+make wake-sweep
 ```
 
 Run each block's shortest bench at the crossed corners of benches/crossed.toml (outside the sign-off):

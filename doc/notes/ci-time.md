@@ -95,4 +95,23 @@ Commit 53b6b7d capped the wake deck's step at 200 ps, and kept 50 ps in the trip
 
 The 200 ps cap did not hold. In the clean-clone CI run of commit 53b6b7d on 2026-12-23, the wake decks of the second sample at tt stopped with 'Timestep too small' (at 79.6 ns at 125 MS/s and at 187.6 ns at 62.5 MS/s), and a `signoff sim` run at tt and 125 MS/s gave the same stop, where the same deck with 50 ps ran on past it. The wake deck is back on the 50 ps step, so a wake_trim run costs what the first two rows of the table give.
 
-In that CI run the sign-off ran wake_trim at tt only (4 runs, 31 CPU-minutes, two of them stopped early), because it runs a row with samples at the typical corner unless the row lists its corners. The wake_offset row now lists all four corners, so CI runs all 16. Hand runs of all 16 with the 50 ps step on 2026-12-23 (`signoff sim`, read from ps every 20 s or from /usr/bin/time) took 11.7 to 19.4 CPU-minutes each on this machine, about 260 in all, so the row adds about 230 CPU-minutes to a CI run that took 128 min here with its 4 tt runs.
+In that CI run the sign-off ran wake_trim at tt only (4 runs, 31 CPU-minutes, two of them stopped early), because it runs a row with samples at the typical corner unless the row lists its corners. The wake_offset row then listed all four corners, so CI would run all 16. Hand runs of all 16 with the 50 ps step on 2026-12-23 (`signoff sim`, read from ps every 20 s or from /usr/bin/time) took 11.7 to 19.4 CPU-minutes each on this machine, about 260 in all, so the row adds about 230 CPU-minutes to a CI run that took 128 min here with its 4 tt runs.
+
+## The wake_offset row at 125 MS/s
+
+The CI run of commit ddb1f9d, with all 16 wake_trim runs, did not finish within 120 minutes. The sign-off now runs the wake_offset row at 125 MS/s only (8 runs), and `make wake-sweep` runs all 16 outside CI. In the hand runs of 2026-12-23 every run that missed the row at 62.5 MS/s (the second sample at ss_cold, 25.76 mV) missed it at 125 MS/s too, with the same draw, and the runs at 62.5 MS/s are the costly ones, because their search lasts about 700 ns against 340 to 420 ns.
+
+Runs of 2026-12-23, evening, on 8 cores:
+
+| Run | CPU time | Note |
+|---|---|---|
+| convert, ss_hot, 125 MS/s, alone (`signoff sim`) | 548 s | 7.0 CPU-minutes in the CI run of commit c163ede, 13.9 in that of commit 53b6b7d |
+| the first 150 ns of that deck, alone | 117 s | |
+| the same, eight copies side by side | 131 to 144 s each | 1.12 to 1.23 times the time alone |
+| wake_trim at tt, both samples and both speeds, 50 ps step (`signoff sim`) | 2645 s for the 4 runs | offsets -0.708 and -0.073 mV, codes 30 and 32 |
+| the same with a 100 ps step | 2398 s for the 4 runs | the same codes and offsets, plates within 2 mV |
+
+The 100 ps step saves 9 % of the wake_trim runs at tt, so it was not taken. With `rusage`, the wake deck at tt, 125 MS/s and seed 1 took 498 s: 10176 accepted and 2131 rejected time points, 4.0 Newton iterations a point, and 85 % of the time in loading the devices. The first 150 ns of the convert deck at ss_hot took 3.4 iterations a point, with 83 of 3395 points rejected. During the search every vote compares shorted plates, so the comparator regenerates from its offset alone, and that is the likely source of the rejected points; it was not probed further.
+
+On this machine, at this speed, the CI run of commit 53b6b7d (128 min, with 4 wake_trim runs) would take about 100 minutes, and 16 wake_trim runs would add about 190 CPU-minutes, about 24 minutes on 8 cores. The 8 runs at 125 MS/s add about 35 CPU-minutes to those 4 (six more runs at 125 MS/s, two fewer at 62.5 MS/s). These are estimates from the table above, not runs.
+

@@ -135,7 +135,7 @@ Run the project's own tests (the measurements and the search logic's leakage):
 make test
 ```
 
-Run the whole sign-off, as CI does (the whole CI run of commit c163ede took 63 minutes on 8 cores, doc/notes/ci-time.md):
+Run the whole sign-off, as CI does (the whole CI run of commit 790c208 took 82 minutes on 8 cores, doc/notes/ci-time.md):
 
 ```
 make signoff

@@ -113,5 +113,23 @@ Runs of 2026-12-23, evening, on 8 cores:
 
 The 100 ps step saves 9 % of the wake_trim runs at tt, so it was not taken. With `rusage`, the wake deck at tt, 125 MS/s and seed 1 took 498 s: 10176 accepted and 2131 rejected time points, 4.0 Newton iterations a point, and 85 % of the time in loading the devices. The first 150 ns of the convert deck at ss_hot took 3.4 iterations a point, with 83 of 3395 points rejected. During the search every vote compares shorted plates, so the comparator regenerates from its offset alone, and that is the likely source of the rejected points; it was not probed further.
 
-On this machine, at this speed, the CI run of commit 53b6b7d (128 min, with 4 wake_trim runs) would take about 100 minutes, and 16 wake_trim runs would add about 190 CPU-minutes, about 24 minutes on 8 cores. The 8 runs at 125 MS/s add about 35 CPU-minutes to those 4 (six more runs at 125 MS/s, two fewer at 62.5 MS/s). These are estimates from the table above, not runs.
+The CI run of commit 790c208, below, measures the cost of the 8 runs: 61 CPU-minutes in all, in a run of 82 minutes.
+
+## Run of commit 790c208
+
+A clean-clone `.ci/run` of commit 790c208 on 2026-12-23, on 8 cores with an empty HOME, took 81 min 56 s: SIGNOFF PASS for comparator.toml, SIGNOFF OPEN for dogwood.toml with every failing item in signoff/pending, and 122 tests passed. The wake_offset row ran its 8 runs at 125 MS/s, with the same codes and offsets as the hand runs. The CPU time of each converter run was read from ps every 20 s, so each figure may be up to 20 s short; all ngspice runs together came to about 550 CPU-minutes.
+
+| Run | CPU min |
+|---|---|
+| sine_low tt, ss_cold, ss_hot, ff_hot | 34.4, 27.6, 25.9, 37.9 |
+| sine_high tt, ss_cold, ss_hot, ff_hot | 33.8, 26.9, 24.5, 38.2 |
+| convert 62.5 MS/s tt, ss_cold, ss_hot, ff_hot | 18.1, 16.1, 15.6, 19.1 |
+| convert 125 MS/s tt, ss_cold, ss_hot, ff_hot | 12.3, 8.1, 7.9, 13.7 |
+| convert 125 MS/s, three mismatch samples at tt | 13.3, 14.0, 15.0 |
+| wake_trim 125 MS/s, samples 1 and 2: tt, ss_cold, ss_hot, ff_hot | 8.5 and 8.7, 7.0 and 6.2, 6.2 and 7.8, 8.0 and 8.4 |
+| end_sweep, four corners | 7.0, 7.1, 6.4, 8.0 |
+| sequencer_timing, four corners and three samples at tt | 4.2 to 5.2 each |
+| offset and trim, every search | 16.5 in all |
+
+The sine runs at tt and ff_hot are above the plan's 30 CPU-minutes a run, and the whole run is above its 60 minutes. This machine ran about 1.3 times slower than in the run of commit c163ede (sine_low at tt: 34.4 against 26.3 CPU-minutes) and about 1.6 times faster than in the run of commit 53b6b7d (55.0).
 

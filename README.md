@@ -141,7 +141,7 @@ Run the whole sign-off, as CI does (the whole CI run of commit 790c208 took 82 m
 make signoff
 ```
 
-Wake the converter with two mismatch samples at every corner and at both speeds, and report the offset that the search leaves (16 runs of the wake_trim bench, 12 to 19 minutes of one core each on 2026-12-23). The sign-off runs the wake_offset row at 125 MS/s only, because the eight runs at 62.5 MS/s would take CI past its 120 minutes:
+Wake the converter with two mismatch samples at every corner and at both speeds, and report the offset that the search leaves (16 runs of the wake_trim bench, 11.7 to 19.4 minutes of one core each in the `signoff sim` runs of 2026-12-23 that the results table gives). The sign-off runs the wake_offset row at 125 MS/s only, because the eight runs at 62.5 MS/s would take CI past its 120 minutes:
 
 ```
 make wake-sweep

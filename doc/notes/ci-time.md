@@ -111,7 +111,7 @@ Runs of 2026-12-23, evening, on 8 cores:
 | wake_trim at tt, both samples and both speeds, 50 ps step (`signoff sim`) | 2645 s for the 4 runs | offsets -0.708 and -0.073 mV, codes 30 and 32 |
 | the same with a 100 ps step | 2398 s for the 4 runs | the same codes and offsets, plates within 2 mV |
 
-The 100 ps step saves 9 % of the wake_trim runs at tt, so it was not taken. With `rusage`, the wake deck at tt, 125 MS/s and seed 1 took 498 s: 10176 accepted and 2131 rejected time points, 4.0 Newton iterations a point, and 85 % of the time in loading the devices. The first 150 ns of the convert deck at ss_hot took 3.4 iterations a point, with 83 of 3395 points rejected. During the search every vote compares shorted plates, so the comparator regenerates from its offset alone, and that is the likely source of the rejected points; it was not probed further.
+The 100 ps step saved only 9 % of the wake_trim runs at tt and was not run at the other corners, so it was not taken. With `rusage`, the wake deck at tt, 125 MS/s and seed 1 took 498 s: 10176 accepted and 2131 rejected time points, 4.0 Newton iterations a point, and 85 % of the time in loading the devices. The first 150 ns of the convert deck at ss_hot took 3.4 iterations a point, with 83 of 3395 points rejected. During the search every vote compares shorted plates, so the comparator regenerates from its offset alone, and that is the likely source of the rejected points; it was not probed further.
 
 The CI run of commit 790c208, below, measures the cost of the 8 runs: 61 CPU-minutes in all, in a run of 82 minutes.
 

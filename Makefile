@@ -69,10 +69,9 @@ crossed: all
 	$(WITH_VENV) signoff sim -j $(JOBS) benches/crossed.toml comparator_delay sequencer_timing bootstrap_ron cdac_settle short_settle dac_gain trim \
 	    --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs --out build/crossed
 
-# Wake the converter at every corner and both speeds, two mismatch samples each
+# Run the wake_offset row's corners and samples at both speeds
 wake-sweep: all
-	$(WITH_VENV) signoff sim -j $(JOBS) signoff/dogwood.toml wake_trim --corner tt,ss_cold,ss_hot,ff_hot \
-	    --samples 2 --at speed=0,1 --out build/wake_sweep
+	$(WITH_VENV) signoff sim -j $(JOBS) signoff/dogwood.toml wake_trim --at speed=0,1 --out build/wake_sweep
 
 clean:
 	rm -rf build
